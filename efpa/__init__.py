@@ -1,0 +1,1 @@
+"""efpa design package: model, measurements and simulation helpers."""

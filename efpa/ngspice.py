@@ -1,0 +1,81 @@
+"""ngspice runs for the project's own tests and command benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "efpa.limits.toml"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
+                   r"Unable to open input file|no such command|^Undefined parameter", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The corners of the locked limits, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(corner, mismatch=False):
+    """Model, temperature and supply lines for one corner (a name or a corner table)."""
+    if isinstance(corner, str):
+        try:
+            corner = corners()[corner]
+        except KeyError:
+            raise SimulationError(f"no corner named {corner!r}; the corners are {', '.join(corners())}") from None
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, MODELS).is_dir():
+        raise SimulationError(f"PDK_ROOT does not hold {MODELS}")
+    folder = Path(root, MODELS)
+    end = "_mismatch" if mismatch else ""
+    process = corner["process"]
+    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
+                "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
+                "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """Write the start-up file that loads the kit's compiled models, one thread a run."""
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="run", timeout_ns=None):
+    """Run a deck (title line first) in its own folder and return the log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode != 0 or found:
+        line = found.group(0) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed in {path}: {line.strip()}")
+    return log
+
+
+def values(log):
+    """The figures printed as 'name = number', last value of each name. A failed measure is absent."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", log):
+        found[match[1].lower()] = float(match[2])
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*failed", log):
+        found.pop(match[1].lower(), None)
+    return found
