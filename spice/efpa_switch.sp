@@ -1,0 +1,20 @@
+* efpa_switch
+.subckt efpa_switch DRAIN_P DRAIN_N GATE_P GATE_N VCAS VSS
+
+* side P
+* 640 um lv: 1.0 ohm at 1.2 V of gate drive, 1.0 pF of gate for the driver
+xlp mid_p GATE_P VSS VSS sg13_lv_nmos w=640u l=0.13u ng=64
+* 2000 um hv: its saturation current sets the power, about 0.15 mA/um with
+* VCAS at 2.5 V, against a peak switch current near 200 mA
+xhp DRAIN_P VCAS mid_p VSS sg13_hv_nmos w=2000u l=0.45u ng=200
+
+* side N
+xln mid_n GATE_N VSS VSS sg13_lv_nmos w=640u l=0.13u ng=64
+xhn DRAIN_N VCAS mid_n VSS sg13_hv_nmos w=2000u l=0.45u ng=200
+
+* estimated wire loads
+xwdp DRAIN_P VSS cparasitic c=40f
+xwdn DRAIN_N VSS cparasitic c=40f
+xwmp mid_p VSS cparasitic c=20f
+xwmn mid_n VSS cparasitic c=20f
+.ends efpa_switch
