@@ -5,32 +5,11 @@ efpa pa bench: whole amplifier with its trim search, 71 ns simulated
 .include ../spice/passives/efpa_tank.sp
 .include ../spice/passives/efpa_balun.sp
 .include efpa_trim_logic.inc
+.include efpa_pa_fixture.inc
 
-* design biases (VTH is referred to the detector tap)
-.param vcas=2.5 vth=0.02
-.param f0=2.4g
-
-* supplies
-vpa vdd_pa 0 {vdd}
-vdr vdd_drv 0 {vdrv}
-vcs vcas_src 0 {vcas}
-rcs vcas_src vcas 5
-vts vth_src 0 {vth}
-rts vth_src vth 1k
-
-* RF clock, 0 dBm available from 50 ohm on each side
-vrp rfp_src 0 sin(0 0.6325 {f0} 0 0 0)
-vrn rfn_src 0 sin(0 0.6325 {f0} 0 0 180)
-rrp rfp_src rfin_p 50
-rrn rfn_src rfin_n 50
-
-* tester pins, VDD_DRV logic through 100 ohm
+* tester pins through 100 ohm, a search started at 20.5 ns
 vck ck_src 0 pulse(0 {vdrv} 2.5n 50p 50p 2.45n 5n)
 rck ck_src trim_clk 100
-vrs rs_src 0 pwl(0 0 2n 0 2.05n {vdrv})
-rrs rs_src rst_n 100
-ven en_src 0 {vdrv}
-ren en_src en 100
 vst st_src 0 pwl(0 0 20.5n 0 20.55n {vdrv} 25.5n {vdrv} 25.55n 0)
 rst st_src trim_start 100
 rci3 code_in3 0 100
@@ -39,18 +18,8 @@ rci1 code_in1 0 100
 rci0 code_in0 0 100
 rcl code_load 0 100
 
-* trim logic, amplifier, tanks, balun and load
-xlogic trim_clk rst_n en trim_start comp code_in3 code_in2 code_in1 code_in0 code_load
-+ code3 code2 code1 code0 strobe trim_done trim_fault vdd_drv 0 efpa_trim_logic
-xdut rfin_p rfin_n en code3 code2 code1 code0 vcas vth strobe comp drain_p drain_n vdd_pa vdd_drv 0 efpa_core
-xtp vdd_pa drain_p efpa_tank
-xtn vdd_pa drain_n efpa_tank
-xbal drain_p drain_n out 0 efpa_balun
-rload out 0 50
-
-* turn-on threshold of the lv switch, constant current 100 nA x W/L
-xvt vt vt 0 0 sg13_lv_nmos w=640u l=0.13u ng=64
-ivt 0 vt 492u
+* the logic strobes the detector
+rsb sar_strobe strobe_det 1
 
 * fundamental and second harmonic at the load
 bc1 oc1 0 v=v(out)*cos(2*pi*f0*time)
@@ -59,7 +28,6 @@ bc2 oc2 0 v=v(out)*cos(4*pi*f0*time)
 bs2 os2 0 v=v(out)*sin(4*pi*f0*time)
 
 .tran 1p 71n 0 1p
-.options method=gear reltol=1e-4
 .save v(out) v(drain_p) v(drain_n) v(xdut.gate_p) v(xdut.gate_n) v(vt) v(xdut.xsw.mid_p) v(xdut.xsw.mid_n) v(code3) v(code2) v(code1) v(code0) v(trim_done) v(trim_fault) v(xdut.xdet.hold) v(xdut.xdet.tap) i(vpa) i(vdr) v(oc1) v(os1) v(oc2) v(os2) v(vdd_pa)
 
 * window at code 8, before the search
