@@ -1,0 +1,121 @@
+Plan review
+===========
+
+The plan of efpa was reviewed by reading, before the circuits were drawn up,
+and read a second time once the specification and plan had settled. Each
+finding below keeps its failing case, how severe it is, what was done about
+it, and the test or run that covers it now. "Pending" means the item stands
+in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_hot and 0.9 V the plan left out the switch on-resistance, the
+       tanks' DC drop and the balun loss, which put the load at 12.1 to
+       13.3 dBm.
+     - serious
+     - Power is taken from transistor runs of the whole chain, with the
+       inductors' Q = 10 resistors carrying the DC current and a lossy
+       balun model.
+     - pa at every corner (rows pout, function, efficiency). Still missed
+       at the slow corners, so pending.
+   * - R2
+     - The tank alone was open at 2f0, and a lattice balun loaded 2f0
+       differently on the two sides.
+     - serious
+     - The network is specified at the drain: open at 2f0 with the drain
+       capacitance, short at 3f0, the same on both sides. The balun is a
+       coupled-inductor model with a floating primary.
+     - Passives check (``tests/test_passives.py``) at typ, bcs and wcs.
+   * - R3
+     - The balun's inductor arm shorted VDD_PA to ground through the tank.
+     - serious
+     - DC blocks on both balun inputs.
+     - Passives check, and the drain DC current of pa.
+   * - R4
+     - Load, shunt capacitance and bank range contradicted each other, so no
+       code reached ZVS.
+     - serious
+     - The network was resized from transistor runs. ZVS is still not
+       reached by any code, for the reason given in the design notes
+       (cascode channel charge).
+     - trim_sweep at every corner. Pending.
+   * - R5
+     - The cascode mid node was left out of the capacitance budget.
+     - serious
+     - Confirmed and worse than planned: the hv channel holds about
+       1.45 fF/um of charge below VCAS less its threshold. The switch was
+       sized for current instead.
+     - pa (von), trim_sweep. Pending, as is the model bench.
+   * - R6
+     - hv trim switches with little overdrive and off plates tied to VSS.
+     - serious
+     - Level shifters drive the trim switches to the VCAS rail and off
+       plates are biased to VDD_PA through rppd.
+     - Bank check (``tests/test_bank.py``) at tt, ss_hot and ff_hot.
+   * - R7
+     - Passives at ±10% move the ZVS capacitance by -14 to +11%.
+     - serious
+     - The passives are checked at bcs and wcs. The crossings are not run
+       yet.
+     - Passives check at bcs and wcs. Crossings pending.
+   * - R8
+     - A sampler clocked from the switch gate holds after the switch has
+       already discharged the drain.
+     - serious
+     - The turn-on instant is the lv gate crossing that corner's
+       constant-current threshold, and the sampler is clocked from PRE, one
+       stage earlier.
+     - Detector test, and pa, which prints the held tap against the drain.
+   * - R9
+     - A compensated divider that ignores its tap load moves the decision
+       point.
+     - serious
+     - Tap parasitics are counted in the ratio by a trim capacitor.
+     - Detector test at 0.9 and 1.0 V.
+   * - R10
+     - StrongARM kickback on the hold node.
+     - serious
+     - The hold node is isolated before the strobe and VTH is sampled onto a
+       matching replica.
+     - Detector test. von_mismatch pending.
+   * - R11
+     - A search started with EN low or without a clock ends at code 0 and
+       reports done.
+     - minor
+     - TRIM_START is ignored while EN is low, and TRIM_FAULT flags a search
+       that ends at code 0 or 15.
+     - Logic bench (rows logic_bench, logic_reset).
+   * - R12
+     - pa settled 10 ns while start-up may take 20 ns.
+     - minor
+     - pa settles 20 ns at code 8 before the search.
+     - pa.
+   * - R13
+     - A lattice balun loads the drains unequally at 2f0, so one code cannot
+       serve both sides.
+     - serious
+     - Coupled-inductor balun with a floating primary.
+     - Passives check: both sides driven in phase at 2f0 see the same
+       impedance within 1% at typ, bcs and wcs.
+   * - R14
+     - The bank budget of 0.25 pF at code 8 cannot give ±35% of 1.06 pF.
+     - serious
+     - Held. The bank now has a 29 fF step (tt) and 114 to 572 fF from code 0
+       to 15, but the switch's own capacitance grew far more, so the bank
+       moves the turn-on voltage very little.
+     - Bank check, trim_sweep. Pending.
+   * - R15
+     - CODE_LOAD was undefined, so a stored code could be lost in the field.
+     - serious
+     - CODE_IN is registered on a TRIM_CLK rising edge while CODE_LOAD is
+       high and kept after it falls. A field write must give that edge.
+     - Logic bench: load then release of every code, and the field power-up
+       sequence with the clock stopped after release.

@@ -1,0 +1,18 @@
+* efpa_drv_out
+.subckt efpa_drv_out PRE_P PRE_N GATE_P GATE_N VDD_DRV VSS
+
+* side P
+* PMOS sized for a 40 ps rise into the 1.0 pF switch gate at ss_hot
+xop GATE_P PRE_P VDD_DRV VDD_DRV sg13_lv_pmos w=720u l=0.13u ng=180
+* The NMOS is wider than a rise/fall match needs. The gate holds more charge above mid-rail
+* (inverted channel), and the extra width pulls the falling 50% crossing in line for 50% duty.
+xon GATE_P PRE_P VSS VSS sg13_lv_nmos w=432u l=0.13u ng=108
+
+* side N
+xnp GATE_N PRE_N VDD_DRV VDD_DRV sg13_lv_pmos w=720u l=0.13u ng=180
+xnn GATE_N PRE_N VSS VSS sg13_lv_nmos w=432u l=0.13u ng=108
+
+* estimated wire loads to the switch gates
+xwgp GATE_P VSS cparasitic c=20f
+xwgn GATE_N VSS cparasitic c=20f
+.ends efpa_drv_out
