@@ -9,7 +9,7 @@ vdr vdd_drv 0 {vdrv}
 vcs vcas_src 0 {vcas}
 rcs vcas_src vcas 5
 vts vth_src 0 {vth}
-rts vth_src vth 1k
+rts vth_src vth 100
 
 * RF clock, 0 dBm available from 50 ohm on each side
 vrp rfp_src 0 sin(0 0.6325 {f0} 0 0 0)
@@ -35,5 +35,3 @@ rload out 0 50
 * turn-on threshold of the lv switch at 100 nA x W/L
 xvt vt vt 0 0 sg13_lv_nmos w=640u l=0.13u ng=64
 ivt 0 vt 492u
-
-.options method=gear reltol=1e-4
