@@ -56,3 +56,69 @@ primary and no operating point.
 
 **Fix.** Two 1 Mohm resistors tie the primary ends to VSS. They are
 symmetric, so they do not unbalance the common mode.
+
+Driver chain too slow at a fanout of four
+-----------------------------------------
+
+**Seen.** Inner edges of about 100 ps, and the chain stopped toggling at
+ss_cold. **Cause.** The effective input capacitance of an sg13_lv inverter is
+about 2.4 fF/um, more than the taper assumed. **Fix.** A fanout of about 2.2
+and six inversions from the input stage to PRE.
+
+Switch gate duty pulled off 50% by its own charge
+-------------------------------------------------
+
+**Seen.** The output stage added about 2.4% of duty. **Cause.** The switch
+gate holds more charge above mid-rail, where its channel is inverted, so the
+falling edge crosses 50% late. **Fix.** The output NMOS is wider than an
+equal rise and fall would need.
+
+Both switch gates high with EN high and no clock
+------------------------------------------------
+
+**Seen.** With the clock missing, the chain rested with both switch gates
+high, a DC path from VDD_PA through both tanks and switches. An offset built
+into the chain fixed that but cost 6 to 16% of duty. **Fix.** A clock-loss
+detector watches the second stage and gates the third stage after about 3 to
+7 ns without edges, which forces both gates low.
+
+Input phase error amplified by a floating termination tap
+---------------------------------------------------------
+
+**Seen.** 11.6 ps of phase error between the inputs gave 16 ps of skew at the
+gates. **Cause.** Each inverter senses one side, and the floating centre tap
+passed the common mode on. **Fix.** 4 pF from the centre tap to VSS.
+
+Detector transfer pulse overlapping the next tracking phase
+-----------------------------------------------------------
+
+**Seen.** At ss the hold node was pulled towards the tap (gain 0.14 to 0.19
+in place of 0.25). **Cause.** A transfer pulse built from gate delays ran past
+PRE_P rising. **Fix.** The transfer is clocked from PRE_N through a pass gate,
+with a second series sampling switch that closes only after the transfer
+switch opens.
+
+Detector hold node walking off by injection
+-------------------------------------------
+
+**Seen.** The hold node settled at -0.26 V. **Cause.** Averaging over cycles
+multiplies each cycle's injected charge. **Fix.** A dummy switch on the sample
+capacitor and a replica path on the VTH side, so that injection is common
+to both comparator inputs.
+
+StrongARM too slow near a 1.08 V supply
+---------------------------------------
+
+**Seen.** More than 1 ns to resolve 7 mV at ss_cold. **Cause.** The PMOS and
+NMOS cross-pair thresholds add up to about the supply. **Fix.** The PMOS
+cross pair is removed. The NMOS pair alone resolves in about 0.3 ns.
+
+Co-simulation paths and queues
+------------------------------
+
+**Seen.** Icarus could not pass queues, and d_cosim could not open a compiled
+file whose path held capitals. **Cause.** Icarus's limited SystemVerilog, and
+ngspice lowercases ``sim_args``. **Fix.** The search keeps its trials in a
+plain vector, and benches give the compiled file as ``$ROOT/build/...``, which
+the sign-off tool links into the run folder (the trim sweep links it
+itself).

@@ -25,13 +25,7 @@ def deck(corner, code):
 
 def admittance(text):
     """The bank's admittance at DRAIN_P from the printed source current."""
-    found = {}
-    for line in text.split("\n"):
-        if line.strip():
-            name, equals, value = line.partition("=")
-            if not equals:
-                raise ValueError(f"unreadable line {line!r}")
-            found[name.strip()] = float(value)
+    found = ngspice.printed(text)
     if set(found) != {"real(i(vdp))", "imag(i(vdp))"}:
         raise ValueError(f"expected the source current, got {sorted(found)}")
     # The source current flows into its positive node, so the bank draws the negative

@@ -35,13 +35,7 @@ def deck(corner_table, mode):
 
 def parse(text):
     """The two drain impedances from one printed ac point."""
-    found = {}
-    for line in text.split("\n"):
-        if line.strip():
-            name, equals, value = line.partition("=")
-            if not equals:
-                raise ValueError(f"unreadable line {line!r}")
-            found[name.strip()] = float(value)
+    found = ngspice.printed(text)
     names = ["real(v(drain_p))", "imag(v(drain_p))", "real(v(drain_n))", "imag(v(drain_n))"]
     if sorted(found) != sorted(names):
         raise ValueError(f"expected {names}, got {sorted(found)}")

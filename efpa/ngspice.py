@@ -79,3 +79,15 @@ def values(log):
     for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*failed", log):
         found.pop(match[1].lower(), None)
     return found
+
+
+def printed(text):
+    """{name: value} of the lines 'name = number' that a .control print writes to a file."""
+    found = {}
+    for line in text.split("\n"):
+        if line.strip():
+            name, equals, value = line.partition("=")
+            if not equals:
+                raise ValueError(f"unreadable line {line!r}")
+            found[name.strip()] = float(value)
+    return found
