@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/efpa.toml
 
-.PHONY: all pa test signoff clean
+.PHONY: all pa test signoff plots clean
 all: logic
 
 include mk/logic.mk
@@ -22,3 +22,7 @@ signoff: logic
 
 clean:
 	rm -rf build spec
+
+# Draw the README's plots from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) doc/make_plots.py

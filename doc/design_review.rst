@@ -103,8 +103,8 @@ in ``signoff/pending`` with its reason.
        serve both sides.
      - serious
      - Coupled-inductor balun with a floating primary.
-     - Passives check: both sides driven in phase at 2f0 see the same
-       impedance within 1% at typ, bcs and wcs.
+     - Row balun_2f0_balance (bench passives, both drains driven in phase
+       at 2f0, at every corner) and the passives check at typ, bcs and wcs.
    * - R14
      - The bank budget of 0.25 pF at code 8 cannot give ±35% of 1.06 pF.
      - serious

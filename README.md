@@ -10,7 +10,7 @@ zero-voltage-switching (ZVS) point. An on-macro detector samples the drain
 just before turn-on, and a successive-approximation search sets the code.
 
 This first cut works end to end on transistors at the typical corner: the
-whole circuit, with the search logic co-simulated, delivers 14.4 dBm. It does
+whole circuit, with the search logic co-simulated, delivers 14.0 dBm. It does
 not yet meet the specification. The cascode switch cannot reach ZVS at a
 0.9 to 1.0 V drain supply, so it is hard-switched, and the efficiency,
 turn-on voltage, lv drain stress, total power and search rows are unmet. The
@@ -72,37 +72,45 @@ detector is strobed, so TRIM_CLK must not run faster than 200 MHz at 50% duty.
 
 ## Results
 
-All figures come from transistor schematics with estimated wire loads. None
+All figures come from transistor schematics with estimated wire loads, in
+the `signoff run signoff/efpa.toml` of a clean clone of this revision. None
 comes from an extracted layout or from the model, neither of which exists
 yet.
 
 | Figure | Value | Limit | Run, corner |
 |---|---|---|---|
-| Output power after trim | 14.4 dBm | at least 13 dBm | pa, tt |
-| Drain efficiency after trim, balun included | 23.5% | at least 30% | pa, tt |
-| Drain efficiency at code 8, before trim | 23.5% | printed | pa, tt |
-| Power-added efficiency | 21.8% | stretch, 25% | pa, tt |
-| Second harmonic at the load | -71 dBc | stretch, -30 dBc | pa, tt |
-| Turn-on voltage magnitude | 1.58 V (166%) | at most 15% of VDD_PA | pa, tt |
-| Cascode drain peak | 1.81 V | at most 3.5 V | pa, tt |
-| sg13_lv drain peak | 1.79 V | at most 1.32 V | pa, tt |
-| Total power, both supplies | 167 mW | at most 130 mW | pa, tt |
-| Searched code against the best code of the sweep | 1 code | at most 1 | trim_sweep, tt |
+| Output power after trim | 14.0 dBm | at least 13 dBm | pa, tt |
+| Output power after trim, slowest corner | 12.1 dBm | at least 13 dBm | pa, ss_hot |
+| Drain efficiency after trim, balun included | 23.0% | at least 30% | pa, tt |
+| Drain efficiency at code 8, before trim | 23.0% | printed | pa, tt |
+| Power-added efficiency | 21.2% | stretch, 25% | pa, tt |
+| Second harmonic at the load | -82 dBc | stretch, -30 dBc | pa, tt |
+| Turn-on voltage magnitude | 1.57 V (165%) | at most 15% of VDD_PA | pa, tt |
+| Cascode drain peak | 1.84 V | at most 3.5 V | pa, ff_hot |
+| sg13_lv drain peak | 1.81 V | at most 1.32 V | pa, ff_hot |
+| Total power, both supplies | 160 mW | at most 130 mW | pa, tt |
+| Searched code against the best code of the sweep | 1 code at tt, 15 codes at ss_cold and ss_hot | at most 1 | trim_sweep, every corner |
 | Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, tt |
-| Input stage settling from power-up | 8.3 ns | at most 20 ns | driver, tt |
+| Input stage settling from power-up | 8.75 ns | at most 20 ns | driver, ss_hot |
 | Input stage loop phase margin | 71 deg | at least 60 deg | driver, tt |
 | Switch gate edges, 10 to 90% | 37 ps rise, 26 ps fall | 40 ps | driver, ss_hot |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
 
 The search ends at code 0 with TRIM_FAULT set, because the drain stays far
-above the threshold at every code. `signoff run` prints every row at every
+above the threshold at every code. The trim sweep shows why: the whole bank
+moves the turn-on voltage by less than 60 mV at any corner.
+
+![Drain voltage at turn-on against the trim code](doc/trim_sweep.png)
+
+The plot is drawn by `make plots` (`doc/make_plots.py`, which needs
+matplotlib) from the trim_sweep runs of `signoff run`. `signoff run` prints every row at every
 corner, and `signoff/pending` gives the figure and reason of each miss.
 
 ## Simulation cost
 
-pa runs 71 ns of simulated time and took 624 s of CPU at tt, 8.8 s per
-simulated ns. trim_sweep runs 183 ns and took about 27 minutes at tt. driver
-runs 30 ns and an .ac sweep in about 72 s.
+pa runs 71 ns of simulated time and took 735 s of CPU at tt in the CI run,
+10.3 s per simulated ns. trim_sweep runs 183 ns and takes about half an hour
+at each corner. driver runs 30 ns and an .ac sweep in about 72 s.
 
 ## Layout
 
