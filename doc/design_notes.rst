@@ -122,3 +122,18 @@ ngspice lowercases ``sim_args``. **Fix.** The search keeps its trials in a
 plain vector, and benches give the compiled file as ``$ROOT/build/...``, which
 the sign-off tool links into the run folder (the trim sweep links it
 itself).
+
+The search walks away from the smallest turn-on voltage at slow corners
+-----------------------------------------------------------------------
+
+**Seen.** trim_sweep at ss_cold and ss_hot: the search ended at code 0 while
+code 15 had the smallest turn-on voltage, 15 codes off. At tt and ff_hot the
+smallest was code 1 and code 0, and the search was within one code.
+
+**Cause.** Hard-switched, the turn-on voltage is 1.3 to 1.8 V and moves by
+less than 60 mV over all 16 codes. At the slow corners it even falls a
+little as capacitance is added. Every code is far above the detector's
+threshold, so COMP is high for every trial and the search keeps no bit.
+
+**Fix.** None yet. The search rule is right for a switch that reaches ZVS,
+so this waits for the switch. The row stands in ``signoff/pending``.

@@ -93,8 +93,11 @@ def deck(header, netlist, folder):
     link.symlink_to(COMPILED)
     wrapper = WRAPPER.read_text().replace(f"$ROOT/build/{COMPILED.name}", COMPILED.name)
     period = 1 / F0 * 1e9
+
+    # Release CODE_LOAD, then raise TRIM_START, ahead of the first search edge
+    release, start = SEARCH_EDGE_NS - 2.5, SEARCH_EDGE_NS - 1.5
     lines = [
-        "efpa trim sweep: 16 forced codes, then a search, 183 ns simulated",
+        f"efpa trim sweep: {CODES} forced codes, then a search, {STOP_NS:g} ns simulated",
         f".include {header}",
         f".include {netlist}",
         f".include {Path(os.environ['PDK_ROOT'], STDCELL)}",
@@ -106,9 +109,9 @@ def deck(header, netlist, folder):
         (ROOT / "benches" / "efpa_pa_fixture.inc").read_text(),
         f"vck ck_src 0 {_clock()}",
         "rck ck_src trim_clk 100",
-        f"vst st_src 0 {_pwl([(0, 0), (141.0, 0), (141.05, '{vdrv}'), (146.0, '{vdrv}'), (146.05, 0)])}",
+        f"vst st_src 0 {_pwl([(0, 0), (start, 0), (start + 0.05, '{vdrv}'), (start + CLOCK_NS, '{vdrv}'), (start + CLOCK_NS + 0.05, 0)])}",
         "rst st_src trim_start 100",
-        f"vcl cl_src 0 {_pwl([(0, '{vdrv}'), (140.0, '{vdrv}'), (140.05, 0)])}",
+        f"vcl cl_src 0 {_pwl([(0, '{vdrv}'), (release, '{vdrv}'), (release + 0.05, 0)])}",
         "rcl cl_src code_load 100",
         *_code_inputs(),
         f"vtp tp_src 0 {_strobes()}",
@@ -116,7 +119,7 @@ def deck(header, netlist, folder):
         "* detector strobe from the logic or the tester",
         "xor strobe_det sar_strobe tester_strobe vdd_drv 0 sg13g2_or2_1",
         ".save v(drain_p) v(drain_n) v(xdut.gate_p) v(xdut.gate_n) v(vt) v(comp) v(code3) v(code2) v(code1) v(code0) v(trim_done)",
-        ".tran 1p 183n",
+        f".tran 1p {STOP_NS:g}n",
     ]
     for code in range(CODES):
         late = sweep_edge(code) + 7.5 - 2 * period
