@@ -112,6 +112,10 @@ pa runs 71 ns of simulated time and took 735 s of CPU at tt in the CI run,
 10.3 s per simulated ns. trim_sweep runs 183 ns and takes about half an hour
 at each corner. driver runs 30 ns and an .ac sweep in about 72 s.
 
+The whole of `.ci/run` took 2797 s (47 minutes) of wall time on 8 cores,
+over the 30 minutes that CI aims at. Most of it is the four half-hour trim
+sweeps, which the sign-off tool starts after the twelve pa runs.
+
 ## Layout
 
 Layout is not drawn yet. The drawn core will be efpa_drv_out, efpa_switch
