@@ -4,8 +4,8 @@
 * side P
 * 640 um lv: 1.0 ohm at 1.2 V of gate drive, 1.0 pF of gate for the driver
 xlp mid_p GATE_P VSS VSS sg13_lv_nmos w=640u l=0.13u ng=64
-* 2000 um hv: its saturation current sets the power, about 0.15 mA/um with
-* VCAS at 2.5 V, against a peak switch current near 200 mA
+* 2000 um hv: the stack saturates near 280 mA with VCAS at 2.5 V
+* (0.14 mA/um), and that current, not the on-resistance, sets the power
 xhp DRAIN_P VCAS mid_p VSS sg13_hv_nmos w=2000u l=0.45u ng=200
 
 * side N
