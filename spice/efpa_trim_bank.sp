@@ -4,8 +4,8 @@
 * bit 0, 1 unit a side
 xls0 CODE0 gate0 VCAS VDD_DRV VSS efpa_trim_shift
 xcp0_0 DRAIN_P botp0 cap_cmim w=5u l=5u  $ 38 fF unit, the step is the unit less its off capacitance
-xmp0_0 botp0 gate0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ 16 um: 150 ohm on at VCAS, unit Q near 10
-xrp0 botp0 VDD_PA VSS rppd w=0.5u l=38u  $ 20 kohm: far above the off plate's reactance, 45 uA when on
+xmp0_0 botp0 gate0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ 16 um: about 110 ohm on with VCAS at 2.5 V, Q of 10 or more in the bank check
+xrp0 botp0 VDD_PA VSS rppd w=0.5u l=38u  $ 19 kohm: far above the off plate's reactance, about 50 uA when on
 xwp0 botp0 VSS cparasitic c=2f
 xcn0_0 DRAIN_N botn0 cap_cmim w=5u l=5u
 xmn0_0 botn0 gate0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
