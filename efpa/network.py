@@ -18,13 +18,13 @@ def deck(corner_table, mode):
     """Drive both drains with 1 A at each harmonic: opposite for mode dm, equal for mode cm."""
     if mode not in ("dm", "cm"):
         raise ValueError(f"mode is dm or cm, not {mode!r}")
-    sign = -1 if mode == "dm" else 1
+    phase = 180 if mode == "dm" else 0
     includes = "\n".join(f".include {ngspice.ROOT / path}" for path in PASSIVES)
     lines = [f"efpa passives, {mode} drive", ngspice.header(corner_table), includes,
              "vpa vdd_pa 0 0.95",
              "xtp vdd_pa drain_p efpa_tank", "xtn vdd_pa drain_n efpa_tank",
              "xbal drain_p drain_n out 0 efpa_balun", "rload out 0 50",
-             "ip 0 drain_p dc 0 ac 1", f"in 0 drain_n dc 0 ac 1 {0 if sign > 0 else 180}",
+             "ip 0 drain_p dc 0 ac 1", f"in 0 drain_n dc 0 ac 1 {phase}",
              ".control", "op"]
     for harmonic in (1, 2, 3):
         lines += [f"ac lin 1 {harmonic * F0} {harmonic * F0}",

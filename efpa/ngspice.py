@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "efpa.limits.toml"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+COMPILED_LOGIC = ROOT / "build" / "efpa_trim_sar.vvp"
+LOGIC_WRAPPER = ROOT / "benches" / "efpa_trim_logic.inc"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open input file|no such command|^Undefined parameter", re.M)
 
@@ -91,3 +93,17 @@ def printed(text):
                 raise ValueError(f"unreadable line {line!r}")
             found[name.strip()] = float(value)
     return found
+
+
+def logic_wrapper(folder):
+    """The d_cosim wrapper's text, with the compiled logic linked into the run folder.
+
+    ngspice lowercases sim_args, so the wrapper names the file bare, in the run
+    folder, in place of a path that may hold capitals.
+    """
+    if not COMPILED_LOGIC.is_file():
+        raise SimulationError(f"{COMPILED_LOGIC} is missing; run make logic")
+    link = Path(folder) / COMPILED_LOGIC.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(COMPILED_LOGIC)
+    return LOGIC_WRAPPER.read_text().replace(f"$ROOT/build/{COMPILED_LOGIC.name}", COMPILED_LOGIC.name)

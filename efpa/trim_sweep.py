@@ -8,8 +8,6 @@ from efpa import ngspice
 
 ROOT = ngspice.ROOT
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-COMPILED = ROOT / "build" / "efpa_trim_sar.vvp"
-WRAPPER = ROOT / "benches" / "efpa_trim_logic.inc"
 F0 = 2.4e9
 CODES = 16
 SWEEP_START_NS = 10.0
@@ -88,10 +86,7 @@ def _strobes():
 
 def deck(header, netlist, folder):
     """The sweep deck, with the compiled logic linked into the run folder."""
-    link = Path(folder) / COMPILED.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(COMPILED)
-    wrapper = WRAPPER.read_text().replace(f"$ROOT/build/{COMPILED.name}", COMPILED.name)
+    wrapper = ngspice.logic_wrapper(folder)
     period = 1 / F0 * 1e9
 
     # Release CODE_LOAD, then raise TRIM_START, ahead of the first search edge
@@ -157,8 +152,8 @@ def main():
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         sys.exit("trim_sweep: run it as a signoff command bench, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    if not COMPILED.is_file():
-        sys.exit(f"trim_sweep: {COMPILED} is missing; run make logic")
+    if not ngspice.COMPILED_LOGIC.is_file():
+        sys.exit(f"trim_sweep: {ngspice.COMPILED_LOGIC} is missing; run make logic")
     print(f"trim_sweep: {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
     log = ngspice.run(deck(header, netlist, folder), folder, "trim_sweep")
     values = ngspice.values(log)

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 from efpa import ngspice  # noqa: E402
 
 DECK = ROOT / "tests" / "cases" / "cosim_check.sp"
-WRAPPER = ROOT / "benches" / "efpa_trim_logic.inc"
-COMPILED = ROOT / "build" / "efpa_trim_sar.vvp"
+WRAPPER = ngspice.LOGIC_WRAPPER
+COMPILED = ngspice.COMPILED_LOGIC
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SIMULATED_NS = 50.0
 PERIOD_NS = 5.0
@@ -32,15 +32,7 @@ def prepare(folder):
     """Write the deck into the run folder, with the compiled RTL linked beside it."""
     if not COMPILED.is_file():
         raise SystemExit(f"{COMPILED.relative_to(ROOT)} is missing: run `make logic` first")
-
-    # Link the compiled RTL into the run folder
-    # ngspice lowercases sim_args, so the wrapper is given a bare file name
-    # in the run folder instead of a path that may hold capitals.
-    link = folder / COMPILED.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(COMPILED)
-    wrapper = WRAPPER.read_text().replace(f"$ROOT/build/{COMPILED.name}", COMPILED.name)
-    (folder / WRAPPER.name).write_text(wrapper)
+    (folder / WRAPPER.name).write_text(ngspice.logic_wrapper(folder))
 
     # Add the corner, the standard cells and run statistics
     title, body = DECK.read_text().split("\n", 1)
