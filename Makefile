@@ -7,6 +7,7 @@ SIGNOFF_CONFIG := signoff/efpa.toml
 all: logic
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Run the whole amplifier at the typical corner
 pa: logic

@@ -12,7 +12,4 @@ xon GATE_P PRE_P VSS VSS sg13_lv_nmos w=432u l=0.13u ng=108
 xnp GATE_N PRE_N VDD_DRV VDD_DRV sg13_lv_pmos w=720u l=0.13u ng=180
 xnn GATE_N PRE_N VSS VSS sg13_lv_nmos w=432u l=0.13u ng=108
 
-* estimated wire loads to the switch gates
-xwgp GATE_P VSS cparasitic c=20f
-xwgn GATE_N VSS cparasitic c=20f
 .ends efpa_drv_out

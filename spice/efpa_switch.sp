@@ -12,9 +12,4 @@ xhp DRAIN_P VCAS mid_p VSS sg13_hv_nmos w=2000u l=0.45u ng=200
 xln mid_n GATE_N VSS VSS sg13_lv_nmos w=640u l=0.13u ng=64
 xhn DRAIN_N VCAS mid_n VSS sg13_hv_nmos w=2000u l=0.45u ng=200
 
-* estimated wire loads
-xwdp DRAIN_P VSS cparasitic c=40f
-xwdn DRAIN_N VSS cparasitic c=40f
-xwmp mid_p VSS cparasitic c=20f
-xwmn mid_n VSS cparasitic c=20f
 .ends efpa_switch

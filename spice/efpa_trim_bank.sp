@@ -6,11 +6,9 @@ xls0 CODE0 gate0 VCAS VDD_DRV VSS efpa_trim_shift
 xcp0_0 DRAIN_P botp0 cap_cmim w=5u l=5u  $ 38 fF unit, the step is the unit less its off capacitance
 xmp0_0 botp0 gate0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ 16 um: about 110 ohm on with VCAS at 2.5 V, Q of 10 or more in the bank check
 xrp0 botp0 VDD_PA VSS rppd w=0.5u l=38u  $ 19 kohm: far above the off plate's reactance, about 50 uA when on
-xwp0 botp0 VSS cparasitic c=2f
 xcn0_0 DRAIN_N botn0 cap_cmim w=5u l=5u
 xmn0_0 botn0 gate0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xrn0 botn0 VDD_PA VSS rppd w=0.5u l=38u
-xwn0 botn0 VSS cparasitic c=2f
 
 * bit 1, 2 units a side
 xls1 CODE1 gate1 VCAS VDD_DRV VSS efpa_trim_shift
@@ -19,13 +17,11 @@ xcp1_1 DRAIN_P botp1 cap_cmim w=5u l=5u
 xmp1_0 botp1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmp1_1 botp1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xrp1 botp1 VDD_PA VSS rppd w=0.5u l=38u
-xwp1 botp1 VSS cparasitic c=4f
 xcn1_0 DRAIN_N botn1 cap_cmim w=5u l=5u
 xcn1_1 DRAIN_N botn1 cap_cmim w=5u l=5u
 xmn1_0 botn1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmn1_1 botn1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xrn1 botn1 VDD_PA VSS rppd w=0.5u l=38u
-xwn1 botn1 VSS cparasitic c=4f
 
 * bit 2, 4 units a side
 xls2 CODE2 gate2 VCAS VDD_DRV VSS efpa_trim_shift
@@ -38,7 +34,6 @@ xmp2_1 botp2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmp2_2 botp2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmp2_3 botp2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xrp2 botp2 VDD_PA VSS rppd w=0.5u l=38u
-xwp2 botp2 VSS cparasitic c=8f
 xcn2_0 DRAIN_N botn2 cap_cmim w=5u l=5u
 xcn2_1 DRAIN_N botn2 cap_cmim w=5u l=5u
 xcn2_2 DRAIN_N botn2 cap_cmim w=5u l=5u
@@ -48,7 +43,6 @@ xmn2_1 botn2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmn2_2 botn2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmn2_3 botn2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xrn2 botn2 VDD_PA VSS rppd w=0.5u l=38u
-xwn2 botn2 VSS cparasitic c=8f
 
 * bit 3, 8 units a side
 xls3 CODE3 gate3 VCAS VDD_DRV VSS efpa_trim_shift
@@ -69,7 +63,6 @@ xmp3_5 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmp3_6 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmp3_7 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xrp3 botp3 VDD_PA VSS rppd w=0.5u l=38u
-xwp3 botp3 VSS cparasitic c=16f
 xcn3_0 DRAIN_N botn3 cap_cmim w=5u l=5u
 xcn3_1 DRAIN_N botn3 cap_cmim w=5u l=5u
 xcn3_2 DRAIN_N botn3 cap_cmim w=5u l=5u
@@ -87,13 +80,7 @@ xmn3_5 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmn3_6 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xmn3_7 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 xrn3 botn3 VDD_PA VSS rppd w=0.5u l=38u
-xwn3 botn3 VSS cparasitic c=16f
 
-* estimated wire loads of the gate lines
-xwg0 gate0 VSS cparasitic c=5f
-xwg1 gate1 VSS cparasitic c=10f
-xwg2 gate2 VSS cparasitic c=20f
-xwg3 gate3 VSS cparasitic c=40f
 .ends efpa_trim_bank
 
 * VDD_DRV logic to a VCAS-rail gate drive, no static current
