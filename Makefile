@@ -8,6 +8,7 @@ all: logic
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/studies.mk
 
 # Run the whole amplifier at the typical corner
 pa: logic

@@ -2,11 +2,12 @@ efpa driver bench
 * Runs 30 ns of simulated time: a 2 ns VDD_DRV ramp, then the input stage settles with the clock running.
 
 .include ../spice/efpa_driver.sp
+.include efpa_bias.inc
 
 * supplies
 vdrv vdd_drv 0 pwl(0 0 2n {vdrv})
 vpa vdd_pa 0 {vdd}
-vcas vcas 0 2.5
+vcas vcas 0 {vcas}
 ren vdd_drv en 1k
 
 * clock, 0 dBm available from 50 ohm each side
@@ -16,7 +17,7 @@ rsrcp clk_p rfin_p 50
 rsrcn clk_n rfin_n 50
 
 * driver into the switch pair
-xdrv rfin_p rfin_n en pre_p pre_n gate_p gate_n vdd_drv 0 efpa_driver
+xdrv rfin_p rfin_n en pre_p pre_n gate_p gate_n rf_ok vdd_drv 0 efpa_driver
 xsw drain_p drain_n gate_p gate_n vcas 0 efpa_switch
 rloadp vdd_pa drain_p 20
 rloadn vdd_pa drain_n 20
@@ -32,7 +33,7 @@ vrep vdd_rep 0 {vdrv}
 rrepp rep_rfin_p 0 50
 rrepn rep_rfin_n 0 50
 xreppas rep_rfin_p rep_rfin_n rep_gin_p rep_gin_n rep_fb_p rep_gin_n rep_a_p rep_a_n 0 efpa_drv_in_passive
-xrepchain rep_gin_p rep_gin_n rep_a_p rep_a_n vdd_rep rep_pre_p rep_pre_n vdd_rep 0 efpa_drv_in_chain
+xrepchain rep_gin_p rep_gin_n rep_a_p rep_a_n vdd_rep rep_pre_p rep_pre_n rep_rf_ok vdd_rep 0 efpa_drv_in_chain
 vprobe rep_gin_p rep_fb_p dc 0 ac 1
 iprobe 0 rep_fb_p dc 0 ac 0
 xrepsampp rep_pre_p 0 cparasitic c=20f

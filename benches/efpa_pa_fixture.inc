@@ -1,7 +1,6 @@
 * efpa amplifier fixture
 
-* design biases, VTH referred to the detector tap
-.param vcas=2.5 vth=0.02 f0=2.4g
+.include efpa_bias.inc
 
 * supplies and bias pins
 vpa vdd_pa 0 {vdd}
@@ -18,20 +17,17 @@ rrp rfp_src rfin_p 50
 rrn rfn_src rfin_n 50
 
 * reset and enable through 100 ohm
-vrs rs_src 0 pwl(0 0 2n 0 2.05n {vdrv})
+* RST_N falls after power-up, because an asynchronous reset acts on its edge in the logic's simulation
+vrs rs_src 0 pwl(0 {vdrv} 0.5n {vdrv} 0.55n 0 2n 0 2.05n {vdrv})
 rrs rs_src rst_n 100
 ven en_src 0 {vdrv}
 ren en_src en 100
 
 * trim logic, amplifier, tanks, balun and load
-xlogic trim_clk rst_n en trim_start comp code_in3 code_in2 code_in1 code_in0 code_load
+xlogic trim_clk rst_n en trim_start comp code_in3 code_in2 code_in1 code_in0 code_load rf_ok
 + code3 code2 code1 code0 sar_strobe trim_done trim_fault vdd_drv 0 efpa_trim_logic
-xdut rfin_p rfin_n en code3 code2 code1 code0 vcas vth strobe_det comp drain_p drain_n vdd_pa vdd_drv 0 efpa_core
+xdut rfin_p rfin_n en code3 code2 code1 code0 vcas vth strobe_det comp rf_ok drain_p drain_n vdd_pa vdd_drv 0 efpa_core
 xtp vdd_pa drain_p efpa_tank
 xtn vdd_pa drain_n efpa_tank
 xbal drain_p drain_n out 0 efpa_balun
 rload out 0 50
-
-* turn-on threshold of the lv switch at 100 nA x W/L
-xvt vt vt 0 0 sg13_lv_nmos w=640u l=0.13u ng=64
-ivt 0 vt 492u

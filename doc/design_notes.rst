@@ -8,31 +8,66 @@ from schematic transistor runs at the typical corner.
 The cascode switch cannot reach zero-voltage switching
 ------------------------------------------------------
 
-**Seen.** With the sg13_hv cascode on its gate bias, no load, shunt
-capacitance or tank tuning gave a turn-on voltage below about 0.75 V, and the
-drain never swung above about 1.9 V. The same network with the sg13_lv device
-alone, or with an ideal switch, reached 0.1 to 0.35 V at turn-on and 2.4 to
-2.6 V peaks (power stage runs with ideal gate pulses, tt, in the scratch
-exploration that preceded the pa bench).
+**Seen.** No tuning of the DC-biased stack gave a turn-on voltage under
+0.27 V (28% of the drain supply) at tt, and that only at 12 dBm and 13%
+(``make attempt-2``, switch study on kit transistors). A cascode gate boosted
+from the switch gate reached 0.07 V at tt but 0.22 V at ss_hot, at 11 dBm
+and 14% (``make attempt-3``). Loaded for power, every form turned on at 0.8
+to 1.6 V. The three records in ``doc/attempts`` give the figures, and
+``doc/attempts/zvs_tradeoff.png`` the trade-off of every point.
 
-**Cause.** Below VCAS less its threshold the hv device conducts, and its
-channel charge (about 1.45 fF/um of gate, measured by an .ac run of a
-1000 um device) hangs on the drain. At VCAS = 1.75 V the stack saturates near
-0.1 mA/um of hv width. The charge that the channel holds for each unit of
-saturation current is about 22 ps, against about 33 ps of total charge per
-unit of peak current that the E/F2,3 waveform allows (ω·C_S·R_L = 0.32,
-peak current 2.67 I_DC). The switch alone therefore takes most of the shunt
-capacitance before any bank, detector or wiring is added, and it must run
-close to saturation at its current peak. The optimiser runs over load,
-tank tuning and shunt capacitance found no point with the turn-on voltage
-under 0.7 V.
+**Cause.** Below about 1.2 V on the drain the hv channel forms and the mid
+node joins the drain. That charge (about 3.3 of the 4.4 fC per um of hv width
+from 0 to 3 V) meets almost no network current, because the E/F2,3 waveform
+has nearly zero slope just before turn-on. Per unit of saturation current the
+charge is about 21 ps (3.3 fC/um over 0.155 mA/um), which is already the
+whole E/F2,3 shunt-capacitance budget (ωC_S·R = 0.32, 21 ps at 2.4 GHz),
+whatever the width. Tuning for a steeper slope trades it for power, and a
+boosted gate moves the charge to the driver.
 
-**Fix so far.** None within the block diagram. Power is delivered with the
-switch hard-switched: the hv device is sized for current (2000 um) and VCAS
-is raised to 2.5 V, which gives the pa bench its 13 dBm at tt. This puts the
-sg13_lv drain near 1.8 V when the switch is off, over its 1.32 V limit, and
-the turn-on voltage, efficiency, total power and search rows stay unmet. The
-rows stand in ``signoff/pending`` with their figures.
+**Fix.** None within the block list. The switch is run hard-switched at the
+operating point that meets the most rows (see "Operating point" below), and
+the turn-on, mismatch, decision and search rows stand in ``signoff/pending``
+as out of reach after three recorded attempts.
+
+The cascode's gate resistance was counted once for 200 fingers
+---------------------------------------------------------------
+
+**Seen.** The switch's own bench (``signoff run signoff/efpa_switch.toml``,
+VCAS 1.5 V, tt) gave 14.7 dBm and a 0.82 V mid-node peak on the extracted
+layout, against 8.2 dBm and 1.23 V on the schematic.
+
+**Cause.** The kit's sg13_hv_nmos model carries a gate resistance (rgo =
+35 ohm) that is applied once per instance and not divided by ng. The first
+cut wrote each cascode as one 200-finger instance, so the whole 4 pF gate sat
+behind 35 ohm and followed the drain through its overlap capacitance. The
+extracted layout has one device per finger, about 0.2 ohm in all. The lv
+model takes its gate resistance only in RF mode, so the lv devices were not
+affected.
+
+**Fix.** The schematic writes the cascode as one 10 um finger repeated by m,
+which the kit's subcircuit passes to the model's multiplier. The first cut's
+VCAS of 2.5 V, its attempt record and the first switch studies all rested on
+the wrong model and were rerun.
+
+Operating point
+---------------
+
+**Seen.** With the corrected model, a DC VCAS of 1.6 to 1.9 V keeps the lv
+drain at 1.0 to 1.2 V at ff_hot, and the stack delivers 13 dBm at ss_hot at
+31 to 36% after the balun (``make operating-point`` and attempt 2).
+
+**Choice.** 720 um of lv under 2000 um of hv a side, VCAS 1.8 V, the tank
+for 0.70 pF and a balun that presents 38 - j10 ohm. In the switch study this
+gives 15.3 dBm and 35.8% at tt, 13.7 dBm and 31.3% at ss_hot, and 1.12 V on
+the lv drain and 2.21 V on the drain at ff_hot. It keeps rows 1, 2 and 4, the
+function rows and the lv drain limit together, which no ZVS-tuned point did.
+It is hard-switched (1.0 to 1.4 V at turn-on), so the search ends at code 0
+with TRIM_FAULT, and the operating point is tuned at code 0.
+
+**Open.** Row 5: the study estimates about 150 mW at tt, because the driver
+chain takes about five times the gate charge power. The chain was scaled with
+the switch and not redesigned.
 
 A 3f0 short that was not one
 ----------------------------

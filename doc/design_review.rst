@@ -98,21 +98,127 @@ in ``signoff/pending`` with its reason.
      - minor
      - pa settles 20 ns at code 8 before the search.
      - pa.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again with its pa waveform at tt, and switch
+probes followed. Those findings are R13 to R24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R13
+     - At VCAS 2.5 V the drain never rose above VCAS less the hv threshold,
+       so the hv device never cut off and the lv drain saw 1.76 V.
+     - serious
+     - VCAS is 1.8 V, chosen from the lv drain's transient peak at ff_hot,
+       and the stack and load were resized together.
+     - Row vlv_peak at every corner (pa), and the switch's own row mid_peak
+       (configuration efpa_switch).
+   * - R14
+     - The plan's 3 ohm switch with 0.65 pF was not feasible from the
+       stack's measured figures.
+     - serious
+     - The switch is sized from transistor runs of the stack in the switch
+       study, not from a linear budget.
+     - ``make operating-point``, ``make attempt-2``. The model bench is not
+       built yet.
+   * - R15
+     - The lv drain overshoots at turn-off under current, so a VCAS from a
+       DC run breaks row 4.
+     - serious
+     - VCAS is set from the transient peak, overshoot included.
+     - Row vlv_peak (pa) and row mid_peak (efpa_switch), every corner.
+   * - R16
+     - No switch reached ZVS at useful power.
+     - serious
+     - Confirmed by three recorded attempts. The turn-on rows are out of
+       reach and the operating point is chosen for the rows that can be met.
+     - ``doc/attempts`` (``make attempt-1``, ``attempt-2``, ``attempt-3``).
+   * - R17
+     - The first cut gave 12.1 dBm at ss_hot.
+     - serious
+     - Devices and load scaled together for 13 dBm at ss_hot.
+     - Rows function and pout at every corner (pa).
+   * - R18
+     - CI took 47 minutes, the one-run trim sweep being its critical path.
+     - minor
+     - The sweep runs as four parts of four codes and a search run, side by
+       side.
+     - CI wall time printed by ``.ci/run``.
+   * - R19
+     - An attempt adopted on the turn-on voltage and power alone could break
+       rows 2, 4 or 5.
+     - serious
+     - Each attempt record prints every row that the study measures at tt,
+       ss_hot and ff_hot.
+     - ``doc/attempts``.
+   * - R20
+     - Scaling the devices or adding a boost capacitor breaks row 5.
+     - serious
+     - No boost capacitor. The lv device grew by an eighth only, with the
+       driver's last stages scaled with it. Row 5 is still missed.
+     - Row power (pa, tt). Pending.
+   * - R21
+     - A linear Cout misses the charge dumped at turn-on, so a tuning placed
+       by the model is no evidence.
+     - serious
+     - Every tuning was placed by transistor runs.
+     - The switch study. The model bench is not built yet.
+   * - R22
+     - pa and the sweeps together were about 1,760 ns of whole-circuit time.
+     - serious
+     - The sweep is split into parallel runs. pa is unchanged at 71 ns.
+     - CI wall time printed by ``.ci/run``.
+   * - R23
+     - With no ZVS every search ends at code 0 with TRIM_FAULT, the same
+       signature as a missing clock.
+     - serious
+     - The driver's clock-present level (RF_OK) reaches the logic, which
+       refuses or stops a search without it with TRIM_FAULT high and
+       TRIM_DONE low. A search that ends at code 0 keeps TRIM_DONE high.
+     - Logic bench (no RF clock, clock lost during a search). The tester's
+       procedure is not written yet.
+   * - R24
+     - Boosted or DC cascodes near ZVS gave 2 to 5 mW a side.
+     - serious
+     - Recorded as the attempts' main figure.
+     - ``doc/attempts/zvs_tradeoff.png``.
+
+Found while the first cut was built
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
      - A lattice balun loads the drains unequally at 2f0, so one code cannot
        serve both sides.
      - serious
      - Coupled-inductor balun with a floating primary.
      - Row balun_2f0_balance (bench passives, both drains driven in phase
        at 2f0, at every corner) and the passives check at typ, bcs and wcs.
-   * - R14
+   * - F2
      - The bank budget of 0.25 pF at code 8 cannot give ±35% of 1.06 pF.
      - serious
      - Held. The bank now has a 29 fF step (tt) and 114 to 572 fF from code 0
        to 15, but the switch's own capacitance grew far more, so the bank
        moves the turn-on voltage very little.
      - Bank check, trim_sweep. Pending.
-   * - R15
+   * - F3
      - CODE_LOAD was undefined, so a stored code could be lost in the field.
      - serious
      - CODE_IN is registered on a TRIM_CLK rising edge while CODE_LOAD is

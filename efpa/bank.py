@@ -5,7 +5,7 @@ import math
 from efpa import ngspice
 
 F0 = 2.4e9
-VCAS = 2.5
+BIAS = ngspice.ROOT / "benches" / "efpa_bias.inc"
 
 
 def deck(corner, code):
@@ -15,8 +15,8 @@ def deck(corner, code):
     bits = "\n".join(f"vc{bit} code{bit} 0 {{vdrv*{(code >> bit) & 1}}}" for bit in range(4))
     return "\n".join([
         f"efpa trim bank at code {code}", ngspice.header(corner),
-        f".include {ngspice.ROOT / 'spice' / 'efpa_trim_bank.sp'}",
-        "vpa vdd_pa 0 {vdd}", "vdr vdd_drv 0 {vdrv}", f"vcs vcas 0 {VCAS}", bits,
+        f".include {ngspice.ROOT / 'spice' / 'efpa_trim_bank.sp'}", f".include {BIAS}",
+        "vpa vdd_pa 0 {vdd}", "vdr vdd_drv 0 {vdrv}", "vcs vcas 0 {vcas}", bits,
         "vdp drain_p 0 dc {vdd} ac 1", "vdn drain_n 0 {vdd}",
         "xbank drain_p drain_n code3 code2 code1 code0 vcas vdd_pa vdd_drv 0 efpa_trim_bank",
         ".control", "op", f"ac lin 1 {F0} {F0}",

@@ -5,7 +5,7 @@ import math
 from efpa import ngspice
 
 F0 = 2.4e9
-DRAIN_CAPACITANCE = 0.65e-12
+DRAIN_CAPACITANCE = 0.70e-12
 PASSIVES = ("spice/passives/efpa_tank.sp", "spice/passives/efpa_balun.sp")
 
 

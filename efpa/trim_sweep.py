@@ -1,7 +1,8 @@
-"""Trim sweep: every code forced through CODE_IN, then a search, in one run."""
+"""Trim sweep: every code forced through CODE_IN in parallel parts, and a search run."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from efpa import ngspice
@@ -10,17 +11,25 @@ ROOT = ngspice.ROOT
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 F0 = 2.4e9
 CODES = 16
+PARTS = 4
 SWEEP_START_NS = 10.0
 CODE_NS = 8.0
-SEARCH_EDGE_NS = 142.5
+SEARCH_EDGE_NS = 17.5
 SEARCH_CYCLES = 8
 CLOCK_NS = 5.0
-STOP_NS = 183.0
+SWEEP_STOP_NS = SWEEP_START_NS + CODE_NS * CODES // PARTS + 2.0
+SEARCH_STOP_NS = SEARCH_EDGE_NS + CLOCK_NS * SEARCH_CYCLES + 0.5
 
 
-def sweep_edge(code):
-    """TRIM_CLK rising edge that loads a code during the sweep."""
-    return SWEEP_START_NS + CODE_NS * code
+def sweep_edge(slot):
+    """TRIM_CLK rising edge that loads the code of one slot of a sweep part."""
+    return SWEEP_START_NS + CODE_NS * slot
+
+
+def parts():
+    """The codes of each sweep part, run side by side."""
+    size = CODES // PARTS
+    return [list(range(first, first + size)) for first in range(0, CODES, size)]
 
 
 def decision_changes(decisions):
@@ -48,26 +57,23 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.4f}n {level}" for time, level in points) + ")"
 
 
-def _clock():
-    """Tester clock: one edge a code during the sweep, then 200 MHz for the search."""
+def _clock(edges, width):
     points = [(0.0, 0)]
-    edges = [sweep_edge(code) for code in range(CODES)]
-    edges += [SEARCH_EDGE_NS + CLOCK_NS * cycle for cycle in range(SEARCH_CYCLES + 2)]
     for edge in edges:
-        width = CODE_NS / 2 if edge < SEARCH_EDGE_NS else CLOCK_NS / 2
         points += [(edge, 0), (edge + 0.05, "{vdrv}"), (edge + width, "{vdrv}"), (edge + width + 0.05, 0)]
     return _pwl(points)
 
 
-def _code_inputs():
-    """CODE_IN steps one code ahead of each sweep edge."""
+def _code_inputs(codes):
+    """CODE_IN holds the first code from the start and steps half a slot ahead of each later edge."""
     lines = []
     for bit in range(4):
-        points, level = [(0.0, 0)], 0
-        for code in range(CODES):
+        level = (codes[0] >> bit) & 1
+        points = [(0.0, "{vdrv}" if level else 0)]
+        for slot, code in enumerate(codes[1:], start=1):
             new = (code >> bit) & 1
             if new != level:
-                change = sweep_edge(code) - CODE_NS / 2
+                change = sweep_edge(slot) - CODE_NS / 2
                 points += [(change, "{vdrv}" if level else 0), (change + 0.05, "{vdrv}" if new else 0)]
                 level = new
         lines.append(f"vci{bit} ci{bit}_src 0 {_pwl(points)}")
@@ -75,24 +81,23 @@ def _code_inputs():
     return lines
 
 
-def _strobes():
-    """Tester strobe for each code, 7.5 ns after the code is loaded."""
+def _strobes(count):
+    """Tester strobe for each slot, 7.5 ns after its code is loaded."""
     points = [(0.0, 0)]
-    for code in range(CODES):
-        start = sweep_edge(code) + 7.5
+    for slot in range(count):
+        start = sweep_edge(slot) + 7.5
         points += [(start, 0), (start + 0.05, "{vdrv}"), (start + 2.0, "{vdrv}"), (start + 2.05, 0)]
     return _pwl(points)
 
 
-def deck(header, netlist, folder):
-    """The sweep deck, with the compiled logic linked into the run folder."""
+def deck(header, netlist, folder, codes=None):
+    """One run: the codes forced one after another, or with codes None, a search from reset."""
     wrapper = ngspice.logic_wrapper(folder)
     period = 1 / F0 * 1e9
-
-    # Release CODE_LOAD, then raise TRIM_START, ahead of the first search edge
-    release, start = SEARCH_EDGE_NS - 2.5, SEARCH_EDGE_NS - 1.5
+    stop = SWEEP_STOP_NS if codes else SEARCH_STOP_NS
+    title = f"codes {codes[0]} to {codes[-1]} forced" if codes else "a search from reset"
     lines = [
-        f"efpa trim sweep: {CODES} forced codes, then a search, {STOP_NS:g} ns simulated",
+        f"efpa trim sweep: {title}, {stop:g} ns simulated",
         f".include {header}",
         f".include {netlist}",
         f".include {Path(os.environ['PDK_ROOT'], STDCELL)}",
@@ -101,31 +106,47 @@ def deck(header, netlist, folder):
         f".include {ROOT / 'spice' / 'passives' / 'efpa_tank.sp'}",
         f".include {ROOT / 'spice' / 'passives' / 'efpa_balun.sp'}",
         wrapper,
-        (ROOT / "benches" / "efpa_pa_fixture.inc").read_text(),
-        f"vck ck_src 0 {_clock()}",
-        "rck ck_src trim_clk 100",
-        f"vst st_src 0 {_pwl([(0, 0), (start, 0), (start + 0.05, '{vdrv}'), (start + CLOCK_NS, '{vdrv}'), (start + CLOCK_NS + 0.05, 0)])}",
-        "rst st_src trim_start 100",
-        f"vcl cl_src 0 {_pwl([(0, '{vdrv}'), (release, '{vdrv}'), (release + 0.05, 0)])}",
-        "rcl cl_src code_load 100",
-        *_code_inputs(),
-        f"vtp tp_src 0 {_strobes()}",
-        "rtp tp_src tester_strobe 100",
+        (ROOT / "benches" / "efpa_pa_fixture.inc").read_text().replace(
+            ".include efpa_bias.inc", f".include {ROOT / 'benches' / 'efpa_bias.inc'}"),
         "* detector strobe from the logic or the tester",
         "xor strobe_det sar_strobe tester_strobe vdd_drv 0 sg13g2_or2_1",
-        ".save v(drain_p) v(drain_n) v(xdut.gate_p) v(xdut.gate_n) v(vt) v(comp) v(code3) v(code2) v(code1) v(code0) v(trim_done)",
-        f".tran 1p {STOP_NS:g}n",
+        "rtp tp_src tester_strobe 100",
+        "rck ck_src trim_clk 100",
+        "rst st_src trim_start 100",
+        "rcl cl_src code_load 100",
     ]
-    for code in range(CODES):
-        late = sweep_edge(code) + 7.5 - 2 * period
-        for side in "pn":
-            lines.append(f".meas tran von_{side}{code} find v(drain_{side}) when v(xdut.gate_{side})=v(vt) rise=1 td={late:.4f}n")
-        lines.append(f".meas tran comp{code} find v(comp) at={sweep_edge(code) + 9.4:.4f}n")
-    end = SEARCH_EDGE_NS + CLOCK_NS * SEARCH_CYCLES + 0.3
-    for bit in range(4):
-        lines.append(f".meas tran code{bit}_v find v(code{bit}) at={end:.4f}n")
-    lines.append(f".meas tran done_v find v(trim_done) at={end:.4f}n")
-    lines.append(".end")
+    if codes:
+        lines += [
+            f"vck ck_src 0 {_clock([sweep_edge(slot) for slot in range(len(codes))], CODE_NS / 2)}",
+            "vst st_src 0 0",
+            "vcl cl_src 0 {vdrv}",
+            *_code_inputs(codes),
+            f"vtp tp_src 0 {_strobes(len(codes))}",
+            ".save v(drain_p) v(drain_n) v(xdut.gate_p) v(xdut.gate_n) v(vt) v(comp)",
+        ]
+        for slot, code in enumerate(codes):
+            late = sweep_edge(slot) + 7.5 - 2 * period
+            for side in "pn":
+                lines.append(f".meas tran von_{side}{code} find v(drain_{side}) when v(xdut.gate_{side})=v(vt) "
+                             f"rise=1 td={late:.4f}n")
+            lines.append(f".meas tran comp{code} find v(comp) at={sweep_edge(slot) + 9.4:.4f}n")
+    else:
+        # Run the clock from reset, so that RF_OK has passed the logic's synchroniser, and
+        # raise TRIM_START for one clock ahead of the search edge
+        start = SEARCH_EDGE_NS - 1.5
+        edges = [2.5 + CLOCK_NS * cycle for cycle in range(int((SEARCH_STOP_NS - 2.5) / CLOCK_NS) + 1)]
+        lines += [
+            f"vck ck_src 0 {_clock(edges, CLOCK_NS / 2)}",
+            f"vst st_src 0 {_pwl([(0, 0), (start, 0), (start + 0.05, '{vdrv}'), (start + CLOCK_NS, '{vdrv}'), (start + CLOCK_NS + 0.05, 0)])}",
+            "vcl cl_src 0 0",
+            *(f"vci{bit} code_in{bit} 0 0" for bit in range(4)),
+            "vtp tp_src 0 0",
+            ".save v(code3) v(code2) v(code1) v(code0) v(trim_done)",
+        ]
+        end = SEARCH_EDGE_NS + CLOCK_NS * SEARCH_CYCLES + 0.3
+        lines += [f".meas tran code{bit}_v find v(code{bit}) at={end:.4f}n" for bit in range(4)]
+        lines.append(f".meas tran done_v find v(trim_done) at={end:.4f}n")
+    lines += [f".tran 1p {stop:g}n", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -154,9 +175,21 @@ def main():
         sys.exit("trim_sweep: run it as a signoff command bench, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
     if not ngspice.COMPILED_LOGIC.is_file():
         sys.exit(f"trim_sweep: {ngspice.COMPILED_LOGIC} is missing; run make logic")
-    print(f"trim_sweep: {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
-    log = ngspice.run(deck(header, netlist, folder), folder, "trim_sweep")
-    values = ngspice.values(log)
+    runs = {f"part{index}": codes for index, codes in enumerate(parts())} | {"search": None}
+    print(f"trim_sweep: {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}, {len(runs)} runs side by side", flush=True)
+
+    # Run each part in its own folder, one ngspice thread each
+    def simulate(name):
+        part_folder = folder / name
+        part_folder.mkdir(parents=True, exist_ok=True)
+        log = ngspice.run(deck(header, netlist, part_folder, runs[name]), part_folder, "trim_sweep")
+        print(f"trim_sweep: {name} done", flush=True)
+        return ngspice.values(log)
+
+    values = {}
+    with ThreadPoolExecutor(len(runs)) as pool:
+        for found in pool.map(simulate, runs):
+            values |= found
     vdrv = float(os.environ["SIGNOFF_VDRV"])
     for name, value in figures(values, vdrv).items():
         print(f"{name} = {value:.6g}")

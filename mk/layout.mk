@@ -21,3 +21,14 @@ layout-png: $(LAYOUT_GDS)
 	    klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png \
 	        -rd lyp=$(KLAYOUT_LYP) -rd width=800 -rd height=600 || exit 1; \
 	done
+
+LAYOUT_EXTRACTED := $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
+
+.PHONY: extracted
+
+# Extract each cell with Magic and gather its fingers into multiplied instances
+extracted: $(LAYOUT_EXTRACTED)
+
+build/extracted/%.merged.spice: build/layout/%.gds spice/%.sp
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m efpa.extracted build/extracted/$*.spice $@

@@ -10,6 +10,7 @@ module efpa_trim_sar (
     input  logic       COMP,
     input  logic [3:0] CODE_IN,
     input  logic       CODE_LOAD,
+    input  logic       RF_OK,
     output logic [3:0] CODE,
     output logic       STROBE,
     output logic       TRIM_DONE,
@@ -22,11 +23,22 @@ module efpa_trim_sar (
     logic       start_seen;
     logic       start;
     logic [3:0] decided;
+    logic [1:0] rf_sync;
+    logic       rf_ok;
 
     // Start on a rising TRIM_START only, so that a start held high cannot
     // rerun the search and overwrite a finished code.
     assign start   = TRIM_START && !start_seen && EN && !CODE_LOAD;
     assign decided = COMP ? (CODE & ~trial_bit) : CODE;
+
+    // Retime the driver's clock-present level, which has no relation to TRIM_CLK
+    always_ff @(posedge TRIM_CLK or negedge RST_N) begin
+        if (!RST_N)
+            rf_sync <= 2'b00;
+        else
+            rf_sync <= {rf_sync[0], RF_OK};
+    end
+    assign rf_ok = rf_sync[1];
 
     // Step the search, two cycles a bit
     always_ff @(posedge TRIM_CLK or negedge RST_N) begin
@@ -47,6 +59,13 @@ module efpa_trim_sar (
                 CODE      <= CODE_IN;
                 trial_bit <= 4'b0000;
                 settled   <= 1'b0;
+            end else if ((trial_bit != 4'b0000 || start) && !rf_ok) begin
+                // Without the RF clock the detector reads the DC tap, so a search
+                // is refused or stopped, with TRIM_FAULT high and TRIM_DONE low.
+                trial_bit  <= 4'b0000;
+                settled    <= 1'b0;
+                TRIM_DONE  <= 1'b0;
+                TRIM_FAULT <= 1'b1;
             end else if (trial_bit != 4'b0000) begin
                 settled <= !settled;
                 if (settled) begin

@@ -1,8 +1,8 @@
 * efpa_drv_in
-.subckt efpa_drv_in RFIN_P RFIN_N EN PRE_P PRE_N VDD_DRV VSS
+.subckt efpa_drv_in RFIN_P RFIN_N EN PRE_P PRE_N RF_OK VDD_DRV VSS
 * The feedback resistor ends (FB) are tied to the inverter gates here. The driver testbench opens them in a copy.
 xpassive RFIN_P RFIN_N GIN_P GIN_N GIN_P GIN_N A_P A_N VSS efpa_drv_in_passive
-xchain GIN_P GIN_N A_P A_N EN PRE_P PRE_N VDD_DRV VSS efpa_drv_in_chain
+xchain GIN_P GIN_N A_P A_N EN PRE_P PRE_N RF_OK VDD_DRV VSS efpa_drv_in_chain
 .ends efpa_drv_in
 
 * termination, coupling and feedback resistors
@@ -31,7 +31,7 @@ xwgn GIN_N VSS cparasitic c=3f
 .ends efpa_drv_in_passive
 
 * self-biased inverters and tapered chains
-.subckt efpa_drv_in_chain GIN_P GIN_N A_P A_N EN PRE_P PRE_N VDD_DRV VSS
+.subckt efpa_drv_in_chain GIN_P GIN_N A_P A_N EN PRE_P PRE_N RF_OK VDD_DRV VSS
 
 * enable inverse
 xenbn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -82,6 +82,10 @@ xrnn2 RUN DET VSS VSS sg13_lv_nmos w=1u l=0.13u
 xrbp RUNB RUN VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
 xrbn RUNB RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* clock present, to the trim logic
+xokp RF_OK RUNB VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xokn RF_OK RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * side P input stage
 * A NAND with EN: EN low pulls A high, turns the footer off and lets Rf pull GIN high, so no node rests at mid-rail.
 xs1pp A_P GIN_P VDD_DRV VDD_DRV sg13_lv_pmos w=14u l=0.13u ng=4
@@ -105,11 +109,11 @@ xs4pp D_P C_P VDD_DRV VDD_DRV sg13_lv_pmos w=42u l=0.13u ng=14
 xs4pn D_P C_P VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 xs5pp E_P D_P VDD_DRV VDD_DRV sg13_lv_pmos w=96u l=0.13u ng=24
 xs5pn E_P D_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=11
-xs6pp F_P E_P VDD_DRV VDD_DRV sg13_lv_pmos w=216u l=0.13u ng=54
-xs6pn F_P E_P VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
+xs6pp F_P E_P VDD_DRV VDD_DRV sg13_lv_pmos w=244u l=0.13u ng=61
+xs6pn F_P E_P VSS VSS sg13_lv_nmos w=108u l=0.13u ng=27
 * PRE stage at fanout 1.6 into efpa_drv_out, since its fall edge sets the switch turn-on edge
-xs7pp PRE_P F_P VDD_DRV VDD_DRV sg13_lv_pmos w=488u l=0.13u ng=122
-xs7pn PRE_P F_P VSS VSS sg13_lv_nmos w=224u l=0.13u ng=56
+xs7pp PRE_P F_P VDD_DRV VDD_DRV sg13_lv_pmos w=548u l=0.13u ng=137
+xs7pn PRE_P F_P VSS VSS sg13_lv_nmos w=252u l=0.13u ng=63
 
 * side N input stage
 xs1np A_N GIN_N VDD_DRV VDD_DRV sg13_lv_pmos w=14u l=0.13u ng=4
@@ -129,10 +133,10 @@ xs4np D_N C_N VDD_DRV VDD_DRV sg13_lv_pmos w=42u l=0.13u ng=14
 xs4nn D_N C_N VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 xs5np E_N D_N VDD_DRV VDD_DRV sg13_lv_pmos w=96u l=0.13u ng=24
 xs5nn E_N D_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=11
-xs6np F_N E_N VDD_DRV VDD_DRV sg13_lv_pmos w=216u l=0.13u ng=54
-xs6nn F_N E_N VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
-xs7np PRE_N F_N VDD_DRV VDD_DRV sg13_lv_pmos w=488u l=0.13u ng=122
-xs7nn PRE_N F_N VSS VSS sg13_lv_nmos w=224u l=0.13u ng=56
+xs6np F_N E_N VDD_DRV VDD_DRV sg13_lv_pmos w=244u l=0.13u ng=61
+xs6nn F_N E_N VSS VSS sg13_lv_nmos w=108u l=0.13u ng=27
+xs7np PRE_N F_N VDD_DRV VDD_DRV sg13_lv_pmos w=548u l=0.13u ng=137
+xs7nn PRE_N F_N VSS VSS sg13_lv_nmos w=252u l=0.13u ng=63
 
 * cross-coupling of D_P and D_N
 * The tristates are off while RUN is low, so that the sides do not fight while both are held.

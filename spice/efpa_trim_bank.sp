@@ -4,23 +4,23 @@
 * bit 0, 1 unit a side
 xls0 CODE0 gate0 VCAS VDD_DRV VSS efpa_trim_shift
 xcp0_0 DRAIN_P botp0 cap_cmim w=5u l=5u  $ 38 fF unit, the step is the unit less its off capacitance
-xmp0_0 botp0 gate0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ 16 um: about 110 ohm on with VCAS at 2.5 V, Q of 10 or more in the bank check
+xmp0_0 botp0 gate0 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4  $ 24 um: Q of 11 or more with VCAS at 1.8 V in the bank check, at every corner
 xrp0 botp0 VDD_PA VSS rppd w=0.5u l=38u  $ 19 kohm: far above the off plate's reactance, about 50 uA when on
 xcn0_0 DRAIN_N botn0 cap_cmim w=5u l=5u
-xmn0_0 botn0 gate0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xmn0_0 botn0 gate0 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 xrn0 botn0 VDD_PA VSS rppd w=0.5u l=38u
 
 * bit 1, 2 units a side
 xls1 CODE1 gate1 VCAS VDD_DRV VSS efpa_trim_shift
 xcp1_0 DRAIN_P botp1 cap_cmim w=5u l=5u
 xcp1_1 DRAIN_P botp1 cap_cmim w=5u l=5u
-xmp1_0 botp1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp1_1 botp1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xmp1_0 botp1 gate1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp1_1 botp1 gate1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 xrp1 botp1 VDD_PA VSS rppd w=0.5u l=38u
 xcn1_0 DRAIN_N botn1 cap_cmim w=5u l=5u
 xcn1_1 DRAIN_N botn1 cap_cmim w=5u l=5u
-xmn1_0 botn1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn1_1 botn1 gate1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xmn1_0 botn1 gate1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn1_1 botn1 gate1 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 xrn1 botn1 VDD_PA VSS rppd w=0.5u l=38u
 
 * bit 2, 4 units a side
@@ -29,19 +29,19 @@ xcp2_0 DRAIN_P botp2 cap_cmim w=5u l=5u
 xcp2_1 DRAIN_P botp2 cap_cmim w=5u l=5u
 xcp2_2 DRAIN_P botp2 cap_cmim w=5u l=5u
 xcp2_3 DRAIN_P botp2 cap_cmim w=5u l=5u
-xmp2_0 botp2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp2_1 botp2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp2_2 botp2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp2_3 botp2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xmp2_0 botp2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp2_1 botp2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp2_2 botp2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp2_3 botp2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 xrp2 botp2 VDD_PA VSS rppd w=0.5u l=38u
 xcn2_0 DRAIN_N botn2 cap_cmim w=5u l=5u
 xcn2_1 DRAIN_N botn2 cap_cmim w=5u l=5u
 xcn2_2 DRAIN_N botn2 cap_cmim w=5u l=5u
 xcn2_3 DRAIN_N botn2 cap_cmim w=5u l=5u
-xmn2_0 botn2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn2_1 botn2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn2_2 botn2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn2_3 botn2 gate2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xmn2_0 botn2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn2_1 botn2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn2_2 botn2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn2_3 botn2 gate2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 xrn2 botn2 VDD_PA VSS rppd w=0.5u l=38u
 
 * bit 3, 8 units a side
@@ -54,14 +54,14 @@ xcp3_4 DRAIN_P botp3 cap_cmim w=5u l=5u
 xcp3_5 DRAIN_P botp3 cap_cmim w=5u l=5u
 xcp3_6 DRAIN_P botp3 cap_cmim w=5u l=5u
 xcp3_7 DRAIN_P botp3 cap_cmim w=5u l=5u
-xmp3_0 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp3_1 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp3_2 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp3_3 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp3_4 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp3_5 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp3_6 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmp3_7 botp3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xmp3_0 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp3_1 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp3_2 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp3_3 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp3_4 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp3_5 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp3_6 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmp3_7 botp3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 xrp3 botp3 VDD_PA VSS rppd w=0.5u l=38u
 xcn3_0 DRAIN_N botn3 cap_cmim w=5u l=5u
 xcn3_1 DRAIN_N botn3 cap_cmim w=5u l=5u
@@ -71,14 +71,14 @@ xcn3_4 DRAIN_N botn3 cap_cmim w=5u l=5u
 xcn3_5 DRAIN_N botn3 cap_cmim w=5u l=5u
 xcn3_6 DRAIN_N botn3 cap_cmim w=5u l=5u
 xcn3_7 DRAIN_N botn3 cap_cmim w=5u l=5u
-xmn3_0 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn3_1 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn3_2 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn3_3 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn3_4 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn3_5 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn3_6 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
-xmn3_7 botn3 gate3 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xmn3_0 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn3_1 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn3_2 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn3_3 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn3_4 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn3_5 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn3_6 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+xmn3_7 botn3 gate3 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 xrn3 botn3 VDD_PA VSS rppd w=0.5u l=38u
 
 .ends efpa_trim_bank

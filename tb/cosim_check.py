@@ -14,9 +14,9 @@ DECK = ROOT / "tests" / "cases" / "cosim_check.sp"
 WRAPPER = ngspice.LOGIC_WRAPPER
 COMPILED = ngspice.COMPILED_LOGIC
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SIMULATED_NS = 50.0
+SIMULATED_NS = 60.0
 PERIOD_NS = 5.0
-START_EDGE_NS = 7.5
+START_EDGE_NS = 17.5
 
 # Name, expected value, tolerance
 EXPECTED = [

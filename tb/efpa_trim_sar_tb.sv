@@ -16,6 +16,7 @@ module efpa_trim_sar_tb;
     logic       COMP = 1'b0;
     logic [3:0] CODE_IN = 4'd0;
     logic       CODE_LOAD = 1'b0;
+    logic       RF_OK = 1'b1;
     logic [3:0] CODE;
     logic       STROBE;
     logic       TRIM_DONE;
@@ -39,6 +40,7 @@ module efpa_trim_sar_tb;
         .COMP      (COMP),
         .CODE_IN   (CODE_IN),
         .CODE_LOAD (CODE_LOAD),
+        .RF_OK     (RF_OK),
         .CODE      (CODE),
         .STROBE    (STROBE),
         .TRIM_DONE (TRIM_DONE),
@@ -206,6 +208,35 @@ module efpa_trim_sar_tb;
             fail($sformatf("EN low: %0d strobes", strobes));
         expect_state("EN low", 5, 1'b1, 1'b0);
         $display("EN low: TRIM_START ignored, CODE %0d, %0d strobes", CODE, strobes);
+
+        // Refuse a search without the RF clock, so that it cannot end as a code-0 fault
+        strobes = 0;
+        RF_OK = 1'b0;
+        tick(3);
+        start_search(12);
+        tick(MAX_CYCLES + 2);
+        if (strobes != 0)
+            fail($sformatf("no RF clock: %0d strobes", strobes));
+        expect_state("search without the RF clock", 5, 1'b0, 1'b1);
+        $display("no RF clock: search refused, CODE %0d, TRIM_DONE %b, TRIM_FAULT %b", CODE, TRIM_DONE, TRIM_FAULT);
+
+        // Stop a running search when the RF clock is lost
+        RF_OK = 1'b1;
+        tick(3);
+        start_search(12);
+        tick(3);
+        RF_OK = 1'b0;
+        tick(3);
+        strobes = 0;
+        tick(MAX_CYCLES + 2);
+        if (strobes != 0)
+            fail($sformatf("RF clock lost: %0d strobes after the stop", strobes));
+        if (TRIM_DONE !== 1'b0 || TRIM_FAULT !== 1'b1)
+            fail($sformatf("RF clock lost: TRIM_DONE %b TRIM_FAULT %b, expected 0 1", TRIM_DONE, TRIM_FAULT));
+        $display("RF clock lost: search stopped, TRIM_DONE %b, TRIM_FAULT %b", TRIM_DONE, TRIM_FAULT);
+        RF_OK = 1'b1;
+        tick(3);
+        check_boundary(5);
 
         // Load each code, then release
         for (int value = 0; value < 16; value++) begin

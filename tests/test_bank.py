@@ -30,7 +30,8 @@ def test_off_units_keep_under_a_quarter(steps):
 
 def test_on_units_keep_their_q(steps):
     corner, found = steps
-    assert all(q >= 8 for _, q in found.values()), (corner, found)
+    # Code 0 holds every unit off, so its loss is the bias resistors', not the switches'
+    assert all(q >= 8 for code, (_, q) in found.items() if code), (corner, found)
 
 
 def test_admittance_reads_a_known_current():

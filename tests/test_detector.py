@@ -1,6 +1,8 @@
 """ZVS detector decision point against a synthetic drain"""
 
+import os
 import resource
+import tomllib
 
 import pytest
 
@@ -21,17 +23,27 @@ def deck(case, corner, *lines):
     return "\n".join([title, ngspice.header(corner), *lines, *includes, *body]) + "\n"
 
 
+def corners():
+    """The detector's corners: both ends of VDD_PA, or the crossings' corners when EFPA_CROSSINGS names their file."""
+    crossings = os.environ.get("EFPA_CROSSINGS")
+    if not crossings:
+        table = ngspice.corners()
+        return [(table["ss_hot"], 0.9), (table["ff_hot"], 1.0)]
+    with open(crossings, "rb") as handle:
+        return [(corner, corner["vdd"]) for corner in tomllib.load(handle)["corner"]]
+
+
 def cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-@pytest.mark.parametrize("corner, vdd", [("ss_hot", 0.9), ("ff_hot", 1.0)])
+@pytest.mark.parametrize("corner, vdd", corners(), ids=lambda value: value["name"] if isinstance(value, dict) else str(value))
 def test_decision_point(corner, vdd, tmp_path):
     start = cpu()
-    vdrv = ngspice.corners()[corner]["params"]["vdrv"]
+    vdrv = corner["params"]["vdrv"]
 
     # find the switch turn-on instant and the sampler hold
-    print(f"\n{corner}, VDD_PA {vdd} V: timing run", flush=True)
+    print(f"\n{corner['name']}, VDD_PA {vdd} V: timing run", flush=True)
     timing = ngspice.values(ngspice.run(deck("detector_timing.sp", corner), tmp_path / "timing", "timing"))
     for name in ("vt_lv", "ton", "hold_advance", "pre_fall"):
         assert name in timing, f"timing run did not measure {name}"

@@ -59,3 +59,18 @@ def test_figures_reject_missing_values_and_unfinished_search():
     values["done_v"] = 0.0
     with pytest.raises(ValueError):
         trim_sweep.figures(values, 1.2)
+
+
+def test_parts_cover_every_code_once():
+    codes = [code for part in trim_sweep.parts() for code in part]
+    assert sorted(codes) == list(range(16))
+    assert len(trim_sweep.parts()) == trim_sweep.PARTS
+
+
+def test_code_inputs_start_at_the_first_code_and_step_between_edges():
+    lines = trim_sweep._code_inputs([5, 6, 7, 8])
+    # code 5 is 0101: bits 0 and 2 start high, bit 3 starts low and rises for code 8
+    assert "pwl(0.0000n {vdrv}" in lines[0]
+    assert "pwl(0.0000n 0" in lines[2 * 3]
+    rise = trim_sweep.sweep_edge(3) - trim_sweep.CODE_NS / 2
+    assert f"{rise + 0.05:.4f}n {{vdrv}}" in lines[2 * 3]

@@ -1,0 +1,24 @@
+# Switch studies, run outside CI
+
+STUDY_WORKERS ?= 4
+
+.PHONY: attempt-1 attempt-2 attempt-3 operating-point attempt-plots
+
+# Rerun one zero-voltage-switching attempt (doc/attempts)
+attempt-1 attempt-2 attempt-3:
+	$(PYTHON) -m efpa.attempts $(@:attempt-%=%) --workers $(STUDY_WORKERS)
+
+# Search the switch, load and tank for the least total power at 13 dBm and ss_hot
+operating-point:
+	$(PYTHON) -m efpa.attempts 0 --count 500 --workers $(STUDY_WORKERS)
+
+# Draw the attempts' trade-off plot (needs matplotlib)
+attempt-plots:
+	$(PYTHON) doc/make_plots.py attempts
+
+.PHONY: crossings
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+crossings: logic layout
+	signoff run signoff/crossings/efpa_crossings.toml
+	EFPA_CROSSINGS=signoff/crossings/efpa_crossings.toml $(PYTHON) -m pytest -q -s tests/test_detector.py
