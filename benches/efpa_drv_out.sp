@@ -1,4 +1,4 @@
-efpa drv_out bench: output stage into the switch gates at 2.4 GHz, 6 ns simulated
+efpa drv_out bench: output stage between copies of its driving stage and the switch gates, 2.4 GHz, 6 ns simulated
 
 .include ../spice/efpa_drv_out.sp
 .include ../spice/efpa_switch.sp
@@ -10,15 +10,20 @@ efpa drv_out bench: output stage into the switch gates at 2.4 GHz, 6 ns simulate
 
 * supplies
 vdrv vdd_drv 0 {vdrv}
+vpre vdd_pre 0 {vdrv}
 vpa vdd_pa 0 {vdd}
 vbias vcas_src 0 {vcas}
 rcas vcas_src vcas 5
 
-* complementary inputs, 40 ps edges, through 10 ohm each
-vprep pre_p_src 0 pulse(0 {vdrv} 0 40p 40p {tper/2-40e-12} {tper})
-vpren pre_n_src 0 pulse(0 {vdrv} {tper/2} 40p 40p {tper/2-40e-12} {tper})
-rprep pre_p_src pre_p 10
-rpren pre_n_src pre_n 10
+* complementary inputs, 40 ps edges through 10 ohm into copies of the PRE stage of efpa_drv_in
+vprep f_p_src 0 pulse(0 {vdrv} {tper/2} 40p 40p {tper/2-40e-12} {tper})
+vpren f_n_src 0 pulse(0 {vdrv} 0 40p 40p {tper/2-40e-12} {tper})
+rprep f_p_src f_p 10
+rpren f_n_src f_n 10
+xprepp pre_p f_p vdd_pre vdd_pre sg13_lv_pmos w=548u l=0.13u ng=137
+xprepn pre_p f_p 0 0 sg13_lv_nmos w=252u l=0.13u ng=63
+xprenp pre_n f_n vdd_pre vdd_pre sg13_lv_pmos w=548u l=0.13u ng=137
+xprenn pre_n f_n 0 0 sg13_lv_nmos w=252u l=0.13u ng=63
 
 * output stage into the switch pair, tanks and balun
 xdut pre_p pre_n gate_p gate_n vdd_drv 0 efpa_drv_out

@@ -172,3 +172,51 @@ threshold, so COMP is high for every trial and the search keeps no bit.
 
 **Fix.** None yet. The search rule is right for a switch that reaches ZVS,
 so this waits for the switch. The row stands in ``signoff/pending``.
+
+The reset code never reached the bank in the pa bench
+-----------------------------------------------------
+
+**Seen.** pa printed the same efficiency before and after the search (23.0%
+at tt on the first cut), and a run stopped at 18 ns showed code 0 where the
+reset code 8 was expected. **Cause.** RST_N was held low from time zero and
+released before the first TRIM_CLK edge, so the logic's simulation saw no
+falling edge of its asynchronous reset and no clock edge during reset.
+**Fix.** The pa fixture pulses RST_N low after power-up, as a tester does.
+The untrimmed window now runs at code 8.
+
+A search refused right after reset
+----------------------------------
+
+**Seen.** The co-simulation check's search, started on the first clock edge
+after reset, ended with TRIM_FAULT high and no strobe. **Cause.** The
+driver's clock-present level reaches the logic through a two-stage
+synchroniser that reset clears, so a start within two edges of reset reads
+no RF clock. **Fix.** Starts come at least three TRIM_CLK cycles after RST_N
+rises, in the benches and in the README's timing rules.
+
+The trim sweep's search ran out of clock edges
+----------------------------------------------
+
+**Seen.** The search run of the split trim sweep ended at code 1 with
+TRIM_DONE low. **Cause.** Its clock list stopped one edge short of the
+eighth decision. **Fix.** The clock runs through the end of the run.
+
+The 3f0 short depends on the tank capacitor
+-------------------------------------------
+
+**Seen.** The passives test reads 10.1 ohm at 3f0 at bcs and 5.5 ohm at wcs,
+against 4.4 ohm allowed. **Cause.** L1 cancels the capacitive L2-C2 branch at
+3f0 only while C2 holds its value. With C2 10% off the tank alone shows 11 to
+25 ohm there, and the balun that now presents 38 - j10 ohm no longer shunts
+it. **Fix.** None yet. The amplifier meets its rows at the corners with these
+passives, and the test case stays in as a listed miss in ``signoff/pending``.
+
+The output stage's own bench drove it harder than the chain does
+----------------------------------------------------------------
+
+**Seen.** The efpa_drv_out configuration first read 43.6 ps of gate rise at
+ss_hot against the 40 ps budget, while the driver bench, with the whole chain,
+read 38 ps. **Cause.** The bench drove PRE from a 40 ps pulse through 10 ohm,
+a slower and weaker edge than the PRE stage gives into 3 pF. **Fix.** The
+bench drives PRE from copies of the PRE stage, on a supply of their own so
+that the printed power stays the output stage's. It reads 22 to 37 ps.

@@ -53,15 +53,21 @@ def first_cut():
     return [stage.Stage()]
 
 
+def stack(generator, hv, load, ratio, vcas, tank, reactance):
+    """A DC-biased stack drawn from the ranges given, in a fixed order of draws."""
+    width = log_uniform(generator, *hv)
+    resistance = log_uniform(generator, *load)
+    return stage.Stage(
+        lv_um=round(width * generator.uniform(*ratio)), hv_um=round(width), vcas=round(generator.uniform(*vcas), 2),
+        tank_pf=round(log_uniform(generator, *tank), 3), load_ohm=round(resistance, 1),
+        load_x_ohm=round(resistance * generator.uniform(*reactance), 1))
+
+
 def dc_biased(generator):
     """Attempt 2: a DC-biased stack at a VCAS that the lv drain limit allows, sized freely."""
-    hv = log_uniform(generator, 300, 4000)
-    load = log_uniform(generator, 8, 80)
-    return stage.Stage(
-        lv_um=round(hv * generator.uniform(0.2, 0.6)), hv_um=round(hv), vcas=round(generator.uniform(1.4, 1.9), 2),
-        tank_pf=round(log_uniform(generator, 0.3, 3.0), 3), load_ohm=round(load, 1),
-        load_x_ohm=round(load * generator.uniform(-2.5, 0.5), 1), shunt_pf=round(generator.uniform(0, 0.6), 2),
-        mid_pf=round(generator.choice([0, 0, generator.uniform(0, 0.5)]), 2))
+    point = stack(generator, (300, 4000), (8, 80), (0.2, 0.6), (1.4, 1.9), (0.3, 3.0), (-2.5, 0.5))
+    return replace(point, shunt_pf=round(generator.uniform(0, 0.6), 2),
+                   mid_pf=round(generator.choice([0, 0, generator.uniform(0, 0.5)]), 2))
 
 
 def boosted(generator):
@@ -74,12 +80,7 @@ def boosted(generator):
 
 def power_first(generator):
     """A DC-biased stack sized and loaded for power, VCAS within reach of the lv drain limit."""
-    hv = log_uniform(generator, 1200, 5000)
-    load = log_uniform(generator, 5, 40)
-    return stage.Stage(
-        lv_um=round(hv * generator.uniform(0.15, 0.5)), hv_um=round(hv), vcas=round(generator.uniform(1.5, 2.2), 2),
-        tank_pf=round(log_uniform(generator, 0.4, 2.5), 3), load_ohm=round(load, 1),
-        load_x_ohm=round(load * generator.uniform(-2.0, 0.5), 1))
+    return stack(generator, (1200, 5000), (5, 40), (0.15, 0.5), (1.5, 2.2), (0.4, 2.5), (-2.0, 0.5))
 
 
 def operating_point(count, seed, workers, folder, floor_dbm=13.3):

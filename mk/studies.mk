@@ -19,6 +19,7 @@ attempt-plots:
 .PHONY: crossings
 
 # Run each block's shortest bench at the crossings of the specification's ranges
-crossings: logic layout
-	signoff run signoff/crossings/efpa_crossings.toml
-	EFPA_CROSSINGS=signoff/crossings/efpa_crossings.toml $(PYTHON) -m pytest -q -s tests/test_detector.py
+crossings: logic extracted
+	signoff run signoff/crossings/efpa_crossings.toml; status=$$?; \
+	EFPA_CROSSINGS=signoff/crossings/efpa_crossings.toml $(PYTHON) -m pytest -q -s tests/test_detector.py || status=1; \
+	exit $$status

@@ -9,31 +9,34 @@ coupled-inductor balun. A 4-bit capacitor bank on each drain trims the
 zero-voltage-switching (ZVS) point. An on-macro detector samples the drain
 just before turn-on, and a successive-approximation search sets the code.
 
-This first cut works end to end on transistors at the typical corner: the
-whole circuit, with the search logic co-simulated, delivers 14.0 dBm. It does
-not yet meet the specification. The cascode switch cannot reach ZVS at a
-0.9 to 1.0 V drain supply, so it is hard-switched, and the efficiency,
-turn-on voltage, lv drain stress, total power and search rows are unmet. The
-reason is given in `doc/design_notes.rst`, and every open item is listed in
-`signoff/pending`.
+The amplifier delivers 15.3 dBm at 37% drain efficiency at the typical
+corner, and more than 13 dBm at every corner, with the driver's last stage,
+the switch pair and the trim bank simulated from their extracted layout. The
+switch does not reach ZVS. Three recorded attempts (`doc/attempts`) found no
+tuning of this cascode that turns on near zero volts at useful power, so the
+stage runs hard-switched at the operating point that meets the power,
+efficiency and voltage-stress rows, and the turn-on, search and decision rows
+stand as out of reach. Every open item is listed in `signoff/pending`, and
+`doc/design_notes.rst` gives the reasons.
 
 ```
            efpa_driver                        VDD_PA
 RFIN_P/N -> efpa_drv_in -> PRE_P/N -> efpa_drv_out -> GATE_P/N -> efpa_switch -> DRAIN_P/N -> DC blocks -> balun -> 50 ohm
-             (50 ohm, 0 dBm)  |                                     |  (VCAS)    |  tanks to VDD_PA
-                              |                      efpa_trim_bank +------------+
-                              |                       (CODE[3:0])                |
-                              +--> efpa_detector <-- DRAIN_P (dummy on DRAIN_N)  |
+             (50 ohm, 0 dBm)  |   \                                 |  (VCAS)    |  tanks to VDD_PA
+                              |    RF_OK ---------------+  efpa_trim_bank +------------+
+                              |                         |   (CODE[3:0])                |
+                              +--> efpa_detector <-- DRAIN_P (dummy on DRAIN_N)        |
                                    (VTH, STROBE) --> COMP --> efpa_trim_sar --> CODE[3:0]
 ```
 
 ## Set-up
 
 You need the tools of this machine on the PATH: ngspice 45 with d_cosim,
-Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff run`
-whose last line is `SIGNOFF PASS` is signed off. While rows stand in
-`signoff/pending` the verdict is `SIGNOFF OPEN`.
+Icarus Verilog, KLayout, Magic and Netgen, Python 3 with the packages of
+`requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
+verdict is `SIGNOFF OPEN`.
 
 Run the main job, the whole amplifier at the typical corner:
 
@@ -43,83 +46,194 @@ Run the project's tests (this is the command that CI calls):
 
     make test
 
-`bash .ci/run` installs the packages, builds the logic, runs the tests, runs
-`signoff run signoff/efpa.toml` and prints `signoff/pending`.
+`bash .ci/run` installs the packages, builds the logic, draws and extracts
+the core, runs the tests, runs `signoff run` on every configuration in
+`signoff/`, prints `signoff/pending` and its own wall time.
 
 ## Pins
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | RFIN_P, RFIN_N | input | 0 dBm available, 50 ohm each side | 2.4 GHz differential sine clock |
-| DRAIN_P, DRAIN_N | inout | see results | Cascode drains, to the tanks and the balun |
+| DRAIN_P, DRAIN_N | inout | up to 2.3 V peak | Cascode drains, to the tanks and the balun |
 | VDD_PA | supply | 0.9 to 1.0 V | Drain supply through the tanks |
 | VDD_DRV | supply | 1.08 to 1.32 V | Driver, detector and trim logic |
 | VSS | ground | | |
-| VCAS | input | 2.5 V | Cascode gate bias and the rail of the trim level shifters |
+| VCAS | input | 1.8 V | Cascode gate bias and the rail of the trim level shifters |
 | VTH | input | 20 mV | Detector threshold, referred to the detector tap (about 1/4 of the drain) |
 | EN | input | VDD_DRV logic | Driver enable. Low holds both switch gates low |
 | RST_N | input | VDD_DRV logic | Asynchronous reset, code 8 |
 | TRIM_CLK, TRIM_START | input | up to 200 MHz, 50% duty | Tester clock and search start |
 | CODE_IN[3:0], CODE_LOAD | input | VDD_DRV logic | Stored code written back, or forced codes |
-| TRIM_DONE, TRIM_FAULT, CODE_OUT[3:0] | output | VDD_DRV logic | End of search, a search that ended at code 0 or 15, and the code in use |
+| TRIM_DONE, TRIM_FAULT, CODE_OUT[3:0] | output | VDD_DRV logic | End of search, a failed search, and the code in use |
 
 CODE_IN is taken on a TRIM_CLK rising edge while CODE_LOAD is high and is
 kept after CODE_LOAD falls. A field write of a stored code must therefore
 give at least one TRIM_CLK edge with CODE_LOAD high. CODE_LOAD high also
 stops or blocks a search. A search starts on a rising TRIM_START with EN high
-and takes 8 TRIM_CLK cycles: each trial code is held 7.5 ns before the
-detector is strobed, so TRIM_CLK must not run faster than 200 MHz at 50% duty.
+and takes 8 TRIM_CLK cycles. Each trial code is held 7.5 ns before the
+detector is strobed, so TRIM_CLK must not run faster than 200 MHz at 50%
+duty. Give TRIM_START at least three TRIM_CLK cycles after RST_N rises,
+because the driver's clock-present level passes a two-stage synchroniser.
+
+## Trim flags
+
+| TRIM_DONE | TRIM_FAULT | Meaning |
+|---|---|---|
+| 0 | 0 | No search has run since reset, or CODE_LOAD stopped it |
+| 1 | 0 | The search ended at a code from 1 to 14 |
+| 1 | 1 | The search ended at code 0 or 15 |
+| 0 | 1 | The search was refused or stopped because the driver saw no RF clock |
+
+With this switch the drain is far above the threshold at every code, so every
+good part ends at code 0 with TRIM_DONE and TRIM_FAULT high, and the
+operating point is tuned at code 0. A dead RF clock gives TRIM_DONE low with
+TRIM_FAULT high. A stuck-high comparator gives the same flags as a good part,
+so the tester must check the drain current or the output power at the stored
+code.
 
 ## Results
 
-All figures come from transistor schematics with estimated wire loads, in
-the `signoff run signoff/efpa.toml` of a clean clone of this revision. None
-comes from an extracted layout or from the model, neither of which exists
-yet.
+The figures below come from `signoff run signoff/efpa.toml` and the three
+analog configurations of this revision. In every run the driver's last stage,
+the switch pair and the trim bank are their extracted layouts (wiring
+capacitance, `make extracted`), and efpa_drv_in, the detector, the passives
+and the logic's output buffers are schematics with estimated wire loads.
+signoff labels such a mixed run "on the schematic". No figure comes from the
+model, which does not exist yet.
 
 | Figure | Value | Limit | Run, corner |
 |---|---|---|---|
-| Output power after trim | 14.0 dBm | at least 13 dBm | pa, tt |
-| Output power after trim, slowest corner | 12.1 dBm | at least 13 dBm | pa, ss_hot |
-| Drain efficiency after trim, balun included | 23.0% | at least 30% | pa, tt |
-| Drain efficiency at code 8, before trim | 23.0% | printed | pa, tt |
-| Power-added efficiency | 21.2% | stretch, 25% | pa, tt |
-| Second harmonic at the load | -82 dBc | stretch, -30 dBc | pa, tt |
-| Turn-on voltage magnitude | 1.57 V (165%) | at most 15% of VDD_PA | pa, tt |
-| Cascode drain peak | 1.84 V | at most 3.5 V | pa, ff_hot |
-| sg13_lv drain peak | 1.81 V | at most 1.32 V | pa, ff_hot |
-| Total power, both supplies | 160 mW | at most 130 mW | pa, tt |
-| Searched code against the best code of the sweep | 1 code at tt, 15 codes at ss_cold and ss_hot | at most 1 | trim_sweep, every corner |
-| Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, tt |
+| Output power after trim | 15.4 dBm | at least 13 dBm | pa, tt |
+| Output power after trim, slowest corner | 13.4 dBm | at least 13 dBm | pa, ss_hot (14.2 at ss_cold, 15.9 at ff_hot) |
+| Drain efficiency after trim, balun included | 38.2% at tt, 33.0% at ss_hot | at least 30% | pa, every corner |
+| Drain efficiency at code 8, before trim | 37.7% | printed | pa, tt |
+| Power-added efficiency | 36.0% at tt, 30.0% at ss_hot | stretch, 25% | pa |
+| Second harmonic at the load | -73 dBc at ss_hot, -35 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
+| Turn-on voltage magnitude | 0.96 V (101%) at tt, 125% at ff_hot | at most 15% of VDD_PA | pa; out of reach |
+| Turn-on voltage, mismatch samples | 101 to 108% | at most 15% | pa, 8 samples at tt; out of reach |
+| Cascode drain peak | 2.11 V | at most 3.5 V | pa, ff_hot |
+| sg13_lv drain peak | 1.09 V | at most 1.32 V | pa, ff_hot |
+| Total power, both supplies | 146.9 mW (drain 91, driver 56) | at most 130 mW | pa, tt; missed |
+| Searched code against the best code of the sweep | 0 codes | at most 1 | trim_sweep, every corner |
+| Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, every corner; out of reach |
+| Sides' turn-on voltages at one code, difference | at most 0.54% of VDD_PA | at most 4% | mismatch, 8 samples |
+| Sides' trim steps, difference | at most 4.1% of a step | at most 5% | mismatch, 8 samples |
 | Input stage settling from power-up | 8.75 ns | at most 20 ns | driver, ss_hot |
 | Input stage loop phase margin | 71 deg | at least 60 deg | driver, tt |
-| Switch gate edges, 10 to 90% | 37 ps rise, 26 ps fall | 40 ps | driver, ss_hot |
+| Switch gate edges, 10 to 90% | 38 ps rise, 29 ps fall | 40 ps budget | driver, ss_hot |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
 
-The search ends at code 0 with TRIM_FAULT set, because the drain stays far
-above the threshold at every code. The trim sweep shows why: the whole bank
-moves the turn-on voltage by less than 60 mV at any corner.
+The search ends at code 0 with TRIM_FAULT at every corner, which is also the
+code with the smallest turn-on voltage, because each added unit of the bank
+raises the turn-on voltage (0.96 V at code 0 and 1.20 V at code 15 at tt).
 
 ![Drain voltage at turn-on against the trim code](doc/trim_sweep.png)
 
 The plot is drawn by `make plots` (`doc/make_plots.py`, which needs
-matplotlib) from the trim_sweep runs of `signoff run`. `signoff run` prints every row at every
-corner, and `signoff/pending` gives the figure and reason of each miss.
+matplotlib) from the trim_sweep runs of `signoff run`. `signoff run` prints
+every row at every corner, and `signoff/pending` gives the figure and reason
+of each miss.
 
-## Simulation cost
+## The switch
 
-pa runs 71 ns of simulated time and took 735 s of CPU at tt in the CI run,
-10.3 s per simulated ns. trim_sweep runs 183 ns and takes about half an hour
-at each corner. driver runs 30 ns and an .ac sweep in about 72 s.
+Each side is 720 um of sg13_lv under 2000 um of sg13_hv, the cascode gate on
+a DC VCAS of 1.8 V, on a tank that opens 0.70 pF at 2f0 and a balun that
+presents 38 - j10 ohm between the drains. The stage is hard-switched.
 
-The whole of `.ci/run` took 2797 s (47 minutes) of wall time on 8 cores,
-over the 30 minutes that CI aims at. Most of it is the four half-hour trim
-sweeps, which the sign-off tool starts after the twelve pa runs.
+Three attempts at zero-voltage switching are recorded in `doc/attempts`, each
+rerun by a make target outside CI in the switch study (`efpa/stage.py`: the
+switch pair on kit transistors with pulse-driven gates and the network).
+
+| Attempt | What was tried | Best turn-on voltage | At that point |
+|---|---|---|---|
+| 1 | The first cut, hv sized for current at VCAS 2.5 V | 1.60 V (168%) | 14.7 dBm, 21% at tt |
+| 2 | DC-biased stack at VCAS 1.4 to 1.9 V, sized, loaded and tuned freely, then tuned for ZVS alone | 0.27 V (28%) at tt, 39% at ss_hot | 12.2 dBm, 13% |
+| 3 | Cascode gate boosted from the switch gate (or the other drain) on a low VCAS | 0.07 V (7%) at tt, 24% at ss_hot | 10.8 dBm, 14% |
+
+No point met rows 1, 2 and 3 together. The charge that the hv channel and
+the mid node add below about 1.2 V on the drain, per unit of saturation
+current, is already the whole E/F2,3 shunt-capacitance budget, and it meets
+almost no network current just before turn-on. Attempt 2 met rows 1, 2 and 4
+together, and its hard-switched operating point is the one adopted. The
+studies also found that the kit's hv model puts its gate resistance once on
+an instance whatever its finger count, so the switch schematic writes the
+cascode as one finger repeated by m (see `doc/design_notes.rst`).
+
+![Turn-on voltage against output power and efficiency, every study point](doc/attempts/zvs_tradeoff.png)
+
+The plot is drawn by `make attempt-plots` (`doc/make_plots.py`, which needs
+matplotlib) from the studies of `make attempt-1`, `make attempt-2` and
+`make attempt-3`.
 
 ## Layout
 
-Layout is not drawn yet. The drawn core will be efpa_drv_out, efpa_switch
-and efpa_trim_bank.
+The drawn core is efpa_drv_out, efpa_switch and efpa_trim_bank, each drawn by
+a short KLayout script in `layout/` from the kit's PCells, with its two sides
+mirrored about the axis between them. `make layout` draws them into
+`build/layout`, and `make extracted` extracts each with Magic
+(`signoff extract`) and gathers the drawn fingers of each device into one
+instance with `m` (`efpa/extracted.py`), which keeps every extracted
+capacitance and simulates about twenty times faster than one instance a
+finger. Each cell has its own configuration of kind analog
+(`signoff/efpa_drv_out.toml` and so on) with DRC, LVS and one row on the
+cell alone, and `signoff/efpa.toml` simulates the extracted netlists.
+
+| Cell | Size | Row of its own |
+|---|---|---|
+| efpa_drv_out | 2442 um2, 630 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 22.1 to 36.5 ps |
+| efpa_switch | 6233 um2, 1762 fF of wiring | lv drain peak at most 1.32 V, pulse-driven: 1.09 V at ff_hot |
+| efpa_trim_bank | 12562 um2, 606 fF of wiring | trim step 20 to 45 fF: 28.1 to 35.3 fF |
+
+Each passes the kit's KLayout DRC and an LVS match. The planted layout fault
+(`tests/faults/switch_cascode_gate_open.patch`, one side's cascode gates left
+off the VCAS bus) is caught by LVS in `signoff/efpa_switch.toml`.
+
+![efpa_switch](doc/layout_efpa_switch.png)
+![efpa_drv_out](doc/layout_efpa_drv_out.png)
+![efpa_trim_bank](doc/layout_efpa_trim_bank.png)
+
+The pictures are drawn by `make layout-png`.
+
+## Studies outside CI
+
+| Target | What it runs |
+|---|---|
+| `make attempt-1`, `attempt-2`, `attempt-3` | The three ZVS attempts, in the switch study (`efpa/stage.py`) |
+| `make operating-point` | The search for the least total power at 13 dBm at ss_hot |
+| `make crossings` | Each block's shortest bench at the crossings, and the detector test there |
+| `make attempt-plots`, `make plots` | The plots above |
+
+`make crossings` ran at the four crossings of the specification's ranges:
+slow and cold at the high supplies (ss_cold_high: ss, -40 C, 1.0 and
+1.32 V), fast and hot at the low supplies (ff_hot_low: ff, 85 C, 0.9 and
+1.08 V), and the passives against the transistors (ss_hot_bcs and
+ff_hot_wcs). Its last run, on this revision, met every row, with the drawn
+core extracted:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Input stage settling | at most 20 ns | 10.8 ns | ff_hot_wcs |
+| Input stage phase margin | at least 60 deg | 70.6 deg | ss_cold_high |
+| Output stage gate edge | at most 40 ps | 38.2 ps | ss_hot_bcs |
+| Switch lv drain peak | at most 1.32 V | 1.10 V | ff_hot_wcs |
+| Trim step | 20 to 45 fF | 27.7 to 35.4 fF | every crossing |
+| Balun 2f0 balance | at most 1% | 7e-10 % | every crossing |
+| Detector decision point at the drain | 80 mV within 40 mV | 88.7 mV (+8.7) | ss_cold_high |
+
+The whole amplifier (pa) and the trim sweep were not run at the crossings.
+
+## Simulation cost
+
+pa runs 71 ns of simulated time and took 535 s of CPU at tt alone, 7.5 s
+per simulated ns with the extracted core. trim_sweep runs four parts of four
+codes (44 ns each) and a search run (58 ns) side by side, 1,696 s of CPU at
+tt. driver runs 30 ns and an .ac sweep, mismatch 12 ns and two .ac points,
+and the analog configurations' benches 6 to 10 ns.
+
+`signoff run signoff/efpa.toml` took 1,647 s (27 minutes) of wall time on 8
+cores, and the three analog configurations about 60 s together. The last
+`.ci/run` on a clean clone took CI_TIME.
 
 ## Files
 
@@ -127,10 +241,11 @@ and efpa_trim_bank.
 |---|---|
 | `spice/` | One subcircuit a block, and `efpa_driver`, `efpa_core` above them |
 | `spice/passives/` | Tank and balun models, inductors with Q = 10 |
+| `layout/` | Layout scripts of the drawn core, the picture script and the extraction set-up |
 | `rtl/efpa_trim_sar.sv` | Trim search |
 | `tb/` | Icarus bench of the search and its co-simulation check |
-| `benches/` | ngspice benches, the d_cosim wrapper and the pa fixture |
-| `efpa/` | Sweep, passives and bank measurements, ngspice runner |
+| `benches/` | ngspice benches, the design biases, the d_cosim wrapper and the pa fixture |
+| `efpa/` | Trim sweep, switch study, passives and bank measurements, finger gathering, ngspice runner |
 | `tests/` | Project tests, cases and planted faults |
-| `signoff/` | Sign-off configuration, locked limits and the open items |
-| `doc/` | Plan review and design notes |
+| `signoff/` | Sign-off configurations, locked limits, the crossings and the open items |
+| `doc/` | Plan review, design notes, attempt records and plots |
