@@ -20,10 +20,10 @@ vprep f_p_src 0 pulse(0 {vdrv} {tper/2} 40p 40p {tper/2-40e-12} {tper})
 vpren f_n_src 0 pulse(0 {vdrv} 0 40p 40p {tper/2-40e-12} {tper})
 rprep f_p_src f_p 10
 rpren f_n_src f_n 10
-xprepp pre_p f_p vdd_pre vdd_pre sg13_lv_pmos w=548u l=0.13u ng=137
-xprepn pre_p f_p 0 0 sg13_lv_nmos w=252u l=0.13u ng=63
-xprenp pre_n f_n vdd_pre vdd_pre sg13_lv_pmos w=548u l=0.13u ng=137
-xprenn pre_n f_n 0 0 sg13_lv_nmos w=252u l=0.13u ng=63
+xprepp pre_p f_p vdd_pre vdd_pre sg13_lv_pmos w=328u l=0.13u ng=82
+xprepn pre_p f_p 0 0 sg13_lv_nmos w=152u l=0.13u ng=38
+xprenp pre_n f_n vdd_pre vdd_pre sg13_lv_pmos w=328u l=0.13u ng=82
+xprenn pre_n f_n 0 0 sg13_lv_nmos w=152u l=0.13u ng=38
 
 * output stage into the switch pair, tanks and balun
 xdut pre_p pre_n gate_p gate_n vdd_drv 0 efpa_drv_out

@@ -65,9 +65,13 @@ function rows and the lv drain limit together, which no ZVS-tuned point did.
 It is hard-switched (1.0 to 1.4 V at turn-on), so the search ends at code 0
 with TRIM_FAULT, and the operating point is tuned at code 0.
 
-**Open.** Row 5: the study estimates about 150 mW at tt, because the driver
-chain takes about five times the gate charge power. The chain was scaled with
-the switch and not redesigned.
+**Driver.** At this point the whole circuit took 146.9 mW at tt (pa,
+extracted core), 91 mW in the drains and 56 mW in the driver chain, whose
+output stage had 0.7 times its load as input capacitance. Cutting the output
+stage and the two stages before it to 0.6 of their width brings the chain to
+about 41 mW, so the total meets its 130 mW limit, and costs about 0.3 dB at
+ss_hot. The switch gate's 10 to 90% rise at ss_hot grows from 37 to 46 ps,
+past the 40 ps edge budget of the architecture, which stays listed.
 
 A 3f0 short that was not one
 ----------------------------

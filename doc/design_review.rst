@@ -163,9 +163,11 @@ probes followed. Those findings are R13 to R24.
    * - R20
      - Scaling the devices or adding a boost capacitor breaks row 5.
      - serious
-     - No boost capacitor. The lv device grew by an eighth only, with the
-       driver's last stages scaled with it. Row 5 is still missed.
-     - Row power (pa, tt). Pending.
+     - No boost capacitor. The lv device grew by an eighth only, and the
+       driver's last three stages were cut to 0.6 of their width, which
+       gives 129.4 mW at tt and slows the switch gate edge past its 40 ps
+       budget at the slow corners.
+     - Row power (pa, tt), and the driver bench's supply current.
    * - R21
      - A linear Cout misses the charge dumped at turn-on, so a tuning placed
        by the model is no evidence.

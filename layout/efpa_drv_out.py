@@ -4,10 +4,10 @@ import math
 import pya
 
 # Device sizes in um, as in the schematic
-PMOS_WIDTH = 808.0
-PMOS_FINGERS = 202
-NMOS_WIDTH = 484.0
-NMOS_FINGERS = 121
+PMOS_WIDTH = 484.0
+PMOS_FINGERS = 121
+NMOS_WIDTH = 292.0
+NMOS_FINGERS = 73
 LENGTH = 0.13
 
 # Fingers in one row. The PMOS block must stay within 20 um of its tap (LU.a).

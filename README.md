@@ -9,13 +9,13 @@ coupled-inductor balun. A 4-bit capacitor bank on each drain trims the
 zero-voltage-switching (ZVS) point. An on-macro detector samples the drain
 just before turn-on, and a successive-approximation search sets the code.
 
-The amplifier delivers 15.3 dBm at 37% drain efficiency at the typical
-corner, and more than 13 dBm at every corner, with the driver's last stage,
+The amplifier delivers 15.3 dBm at 38% drain efficiency at the typical
+corner from 129 mW in all, and more than 13 dBm at every corner, with the driver's last stage,
 the switch pair and the trim bank simulated from their extracted layout. The
 switch does not reach ZVS. Three recorded attempts (`doc/attempts`) found no
 tuning of this cascode that turns on near zero volts at useful power, so the
-stage runs hard-switched at the operating point that meets the power,
-efficiency and voltage-stress rows, and the turn-on, search and decision rows
+stage runs hard-switched at the operating point that meets the output power,
+efficiency, voltage-stress and total-power rows, and the turn-on, search and decision rows
 stand as out of reach. Every open item is listed in `signoff/pending`, and
 `doc/design_notes.rst` gives the reasons.
 
@@ -104,29 +104,29 @@ model, which does not exist yet.
 
 | Figure | Value | Limit | Run, corner |
 |---|---|---|---|
-| Output power after trim | 15.4 dBm | at least 13 dBm | pa, tt |
-| Output power after trim, slowest corner | 13.4 dBm | at least 13 dBm | pa, ss_hot (14.2 at ss_cold, 15.9 at ff_hot) |
-| Drain efficiency after trim, balun included | 38.2% at tt, 33.0% at ss_hot | at least 30% | pa, every corner |
-| Drain efficiency at code 8, before trim | 37.7% | printed | pa, tt |
-| Power-added efficiency | 36.0% at tt, 30.0% at ss_hot | stretch, 25% | pa |
-| Second harmonic at the load | -73 dBc at ss_hot, -35 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
-| Turn-on voltage magnitude | 0.96 V (101%) at tt, 125% at ff_hot | at most 15% of VDD_PA | pa; out of reach |
-| Turn-on voltage, mismatch samples | 101 to 108% | at most 15% | pa, 8 samples at tt; out of reach |
+| Output power after trim | 15.3 dBm | at least 13 dBm | pa, tt |
+| Output power after trim, slowest corner | 13.2 dBm | at least 13 dBm | pa, ss_hot (14.0 at ss_cold, 15.9 at ff_hot) |
+| Drain efficiency after trim, balun included | 38.0% at tt, 32.6% at ss_hot | at least 30% | pa, every corner |
+| Drain efficiency at code 8, before trim | 37.6% | printed | pa, tt |
+| Power-added efficiency | 35.8% at tt, 29.5% at ss_hot | stretch, 25% | pa |
+| Second harmonic at the load | -70 dBc at ss_hot, -34 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
+| Turn-on voltage magnitude | 0.97 V (102%) at tt, 127% at ff_hot | at most 15% of VDD_PA | pa; out of reach |
+| Turn-on voltage, mismatch samples | 103 to 107% | at most 15% | pa, 8 samples at tt; out of reach |
 | Cascode drain peak | 2.11 V | at most 3.5 V | pa, ff_hot |
 | sg13_lv drain peak | 1.09 V | at most 1.32 V | pa, ff_hot |
-| Total power, both supplies | 146.9 mW (drain 91, driver 56) | at most 130 mW | pa, tt; missed |
+| Total power, both supplies | 129.4 mW | at most 130 mW | pa, tt |
 | Searched code against the best code of the sweep | 0 codes | at most 1 | trim_sweep, every corner |
 | Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, every corner; out of reach |
 | Sides' turn-on voltages at one code, difference | at most 0.54% of VDD_PA | at most 4% | mismatch, 8 samples |
 | Sides' trim steps, difference | at most 4.1% of a step | at most 5% | mismatch, 8 samples |
 | Input stage settling from power-up | 8.75 ns | at most 20 ns | driver, ss_hot |
 | Input stage loop phase margin | 71 deg | at least 60 deg | driver, tt |
-| Switch gate edges, 10 to 90% | 38 ps rise, 29 ps fall | 40 ps budget | driver, ss_hot |
+| Switch gate edges, 10 to 90% | 48 ps rise, 34 ps fall | 40 ps budget | driver, ss_hot; missed, traded for the total power |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
 
 The search ends at code 0 with TRIM_FAULT at every corner, which is also the
 code with the smallest turn-on voltage, because each added unit of the bank
-raises the turn-on voltage (0.96 V at code 0 and 1.20 V at code 15 at tt).
+raises the turn-on voltage (0.97 V at code 0 and 1.20 V at code 15 at tt).
 
 ![Drain voltage at turn-on against the trim code](doc/trim_sweep.png)
 
@@ -181,11 +181,13 @@ cell alone, and `signoff/efpa.toml` simulates the extracted netlists.
 
 | Cell | Size | Row of its own |
 |---|---|---|
-| efpa_drv_out | 2442 um2, 630 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 22.1 to 36.5 ps |
+| efpa_drv_out | 2053 um2, 398 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 26.6 ps at tt, 45.9 ps at ss_hot, missed at ss_cold and ss_hot |
 | efpa_switch | 6233 um2, 1762 fF of wiring | lv drain peak at most 1.32 V, pulse-driven: 1.09 V at ff_hot |
 | efpa_trim_bank | 12562 um2, 606 fF of wiring | trim step 20 to 45 fF: 28.1 to 35.3 fF |
 
-Each passes the kit's KLayout DRC and an LVS match. The planted layout fault
+Each passes the kit's KLayout DRC and an LVS match. The output stage's own
+row is missed at the slow corners, because its last three stages were cut to
+0.6 of their width so that the total power at tt meets its limit. The planted layout fault
 (`tests/faults/switch_cascode_gate_open.patch`, one side's cascode gates left
 off the VCAS bus) is caught by LVS in `signoff/efpa_switch.toml`.
 
@@ -208,31 +210,33 @@ The pictures are drawn by `make layout-png`.
 slow and cold at the high supplies (ss_cold_high: ss, -40 C, 1.0 and
 1.32 V), fast and hot at the low supplies (ff_hot_low: ff, 85 C, 0.9 and
 1.08 V), and the passives against the transistors (ss_hot_bcs and
-ff_hot_wcs). Its last run, on this revision, met every row, with the drawn
-core extracted:
+ff_hot_wcs). Its last run, on this revision, with the drawn core extracted:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Input stage settling | at most 20 ns | 10.8 ns | ff_hot_wcs |
 | Input stage phase margin | at least 60 deg | 70.6 deg | ss_cold_high |
-| Output stage gate edge | at most 40 ps | 38.2 ps | ss_hot_bcs |
+| Output stage gate edge | at most 40 ps | 49.2 ps, missed (as at ss_hot) | ss_hot_bcs |
 | Switch lv drain peak | at most 1.32 V | 1.10 V | ff_hot_wcs |
 | Trim step | 20 to 45 fF | 27.7 to 35.4 fF | every crossing |
 | Balun 2f0 balance | at most 1% | 7e-10 % | every crossing |
 | Detector decision point at the drain | 80 mV within 40 mV | 88.7 mV (+8.7) | ss_cold_high |
 
-The whole amplifier (pa) and the trim sweep were not run at the crossings.
+Only the output stage's edge misses there, as it does at the slow corners;
+it is listed in `signoff/pending`. The whole amplifier (pa) and the trim
+sweep were not run at the crossings.
 
 ## Simulation cost
 
-pa runs 71 ns of simulated time and took 535 s of CPU at tt alone, 7.5 s
-per simulated ns with the extracted core. trim_sweep runs four parts of four
+pa runs 71 ns of simulated time and took 535 s of CPU at tt when run alone
+(`signoff sim`, before the last driver stages were cut), 7.5 s per simulated
+ns with the extracted core. trim_sweep runs four parts of four
 codes (44 ns each) and a search run (58 ns) side by side, 1,696 s of CPU at
 tt. driver runs 30 ns and an .ac sweep, mismatch 12 ns and two .ac points,
 and the analog configurations' benches 6 to 10 ns.
 
-`signoff run signoff/efpa.toml` took 1,647 s (27 minutes) of wall time on 8
-cores, and the three analog configurations about 60 s together. The last
+`signoff run signoff/efpa.toml` took 1,691 s (28 minutes) of wall time on 8
+cores, and the three analog configurations about 40 s together. The last
 `.ci/run` on a clean clone took CI_TIME.
 
 ## Files
