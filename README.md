@@ -237,7 +237,8 @@ and the analog configurations' benches 6 to 10 ns.
 
 `signoff run signoff/efpa.toml` took 1,691 s (28 minutes) of wall time on 8
 cores, and the three analog configurations about 40 s together. The last
-`.ci/run` on a clean clone took CI_TIME.
+`.ci/run` on a clean clone of this revision took 1,825 s (30 minutes) of wall
+time on 8 cores, just over the 30 minutes that CI aims at.
 
 ## Files
 
