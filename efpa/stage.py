@@ -1,8 +1,7 @@
 """Power stage study: the switch pair with its network, gates from a pulse source."""
 
-import cmath
 import math
-from dataclasses import dataclass, asdict, replace
+from dataclasses import dataclass, asdict
 
 from efpa import ngspice
 
@@ -190,7 +189,7 @@ def deck(stage, corner):
     return "\n".join(lines) + "\n"
 
 
-def figures(values, stage, vdd, vdrv):
+def figures(values, vdd, vdrv):
     """Study figures from the measured values of one run."""
     window = WINDOW_CYCLES * PERIOD_NS * 1e-9
     pout = ((2 * values["ic1"] / window) ** 2 + (2 * values["is1"] / window) ** 2) / (2 * LOAD)
@@ -220,4 +219,4 @@ def run(stage, corner, folder):
     missing = [name for name in ("ic1", "is1", "ipa", "pgate", "dpk_p", "mpk_p") if name not in values]
     if missing:
         raise ngspice.SimulationError(f"stage run in {folder} did not measure {missing}")
-    return figures(values, stage, table["vdd"], table["params"]["vdrv"]) | {"corner": table["name"]} | asdict(stage)
+    return figures(values, table["vdd"], table["params"]["vdrv"]) | {"corner": table["name"]} | asdict(stage)

@@ -10,7 +10,7 @@ attempt-1 attempt-2 attempt-3:
 
 # Search the switch, load and tank for the least total power at 13 dBm and ss_hot
 operating-point:
-	$(PYTHON) -m efpa.attempts 0 --count 500 --workers $(STUDY_WORKERS)
+	$(PYTHON) -m efpa.attempts 0 --count 600 --workers $(STUDY_WORKERS)
 
 # Draw the attempts' trade-off plot (needs matplotlib)
 attempt-plots:
