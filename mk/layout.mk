@@ -29,6 +29,6 @@ LAYOUT_EXTRACTED := $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
 # Extract each cell with Magic and gather its fingers into multiplied instances
 extracted: $(LAYOUT_EXTRACTED)
 
-build/extracted/%.merged.spice: build/layout/%.gds spice/%.sp
+build/extracted/%.merged.spice: build/layout/%.gds spice/%.sp | $(VENV)/installed
 	signoff extract layout/extract.toml $*
 	$(PYTHON) -m efpa.extracted build/extracted/$*.spice $@

@@ -19,7 +19,7 @@ logic-bench:
 	tb/run_logic.sh build/logic
 
 # Run the co-simulation deck at tt
-logic-cosim: build/efpa_trim_sar.vvp
-	python3 tb/cosim_check.py build/cosim_check
+logic-cosim: build/efpa_trim_sar.vvp venv
+	$(PYTHON) tb/cosim_check.py build/cosim_check
 
 .DEFAULT_GOAL := $(logic_default_goal)

@@ -1,0 +1,111 @@
+Production test and trim of efpa
+================================
+
+Each part is trimmed once at production test. The tester powers the macro,
+runs the on-macro search of the ZVS trim code with the RF clock applied,
+reads the result, stores the code in the product's own non-volatile memory,
+and checks the amplifier at that code. In the field the product writes the
+stored code back after every reset. The search logic and its flags are
+described in the datasheet (Trim).
+
+Equipment
+---------
+
+You need the two supplies and the bias pins of the operating conditions, a
+2.4 GHz differential source of 0 dBm on each side from 50 ohm, a 50 ohm load
+with a power meter on the balun's output, an ammeter in VDD_PA, and digital
+channels at the VDD_DRV level for the logic pins. Every logic input is
+driven through about 100 ohm, as in the benches.
+
+Power-up and reset
+------------------
+
+1. Apply VDD_DRV, then VCAS (1.8 V) and VTH (20 mV). VCAS must be present
+   before VDD_PA, so that the cascode holds the sg13_lv drains below their
+   1.32 V limit.
+2. Apply VDD_PA.
+3. Hold EN low, CODE_LOAD low and TRIM_START low. Pulse RST_N low for at
+   least 1 ns and release it. The code is then 8, and TRIM_DONE and
+   TRIM_FAULT are low.
+4. Apply the RF clock and raise EN. The driver's input stage settles within
+   20 ns of power-up.
+5. Run TRIM_CLK (at most 200 MHz, 50% duty). Give at least three TRIM_CLK
+   cycles after RST_N rises before the search starts, because the driver's
+   clock-present level (RF_OK) reaches the search through a two-stage
+   synchroniser.
+
+Search
+------
+
+6. Raise TRIM_START for one TRIM_CLK cycle, with EN high and CODE_LOAD low.
+   The search starts on the first TRIM_CLK rising edge that sees TRIM_START
+   high, and a TRIM_START held high does not start it again.
+7. Wait 8 TRIM_CLK cycles, then read TRIM_DONE, TRIM_FAULT and
+   CODE_OUT[3:0].
+
+Each trial code is held for 7.5 ns before the detector samples the drain,
+so a faster TRIM_CLK than 200 MHz gives wrong decisions.
+
+Reading the result
+------------------
+
+With this switch the drain sits far above the detector threshold at every
+code, so a good part ends the search at code 0 with both flags high. The
+turn-on voltage is smallest at code 0 at every corner (trim_sweep of the
+sign-off run, extracted core).
+
+============  ===========  ==========  ===========================================================
+TRIM_DONE     TRIM_FAULT   CODE_OUT    Action
+============  ===========  ==========  ===========================================================
+1             1            0           Expected result. Store code 0 and go on to the check.
+1             1            15          The detector read low at every code (a detector path
+                                       stuck low). Reject the part.
+1             0            1 to 14     The search found a turning point. Store the code and go on
+                                       to the check, which decides.
+0             1            any         The driver saw no RF clock, so the search was refused or
+                                       stopped. Check the RF source and its contacts, then repeat
+                                       from step 3 once. Reject the part if it repeats.
+0             0            8           No search ran. Check EN, CODE_LOAD and the TRIM_START
+                                       timing, then repeat from step 3.
+============  ===========  ==========  ===========================================================
+
+A comparator stuck high gives the same flags and code as a good part. It
+does no harm at this operating point, because code 0 is the right code, but
+the flags alone cannot pass a part.
+
+Storing and writing back the code
+---------------------------------
+
+8. Store CODE_OUT in the product's non-volatile memory.
+9. To write the code back, as the product does after each reset in the
+   field, set CODE_IN[3:0] to the stored code, raise CODE_LOAD, give at
+   least one TRIM_CLK rising edge while CODE_LOAD is high, and lower
+   CODE_LOAD. CODE_IN is taken only on that edge and is kept after CODE_LOAD
+   falls. A write with no clock edge under CODE_LOAD leaves the code at 8.
+10. Read CODE_OUT back and compare it with the stored code.
+
+Check at the stored code
+------------------------
+
+11. With the RF clock on, EN high and the stored code written back, measure
+    the average current in VDD_PA and the output power into 50 ohm.
+
+The output power must be at least 13 dBm. The flags do not show a dead
+clock path once a code is stored, but the current does. With EN high and no
+RF clock the driver holds both switches off, and VDD_PA draws 0.24 mA at
+tt, which is the detector divider's current (idle bench of the sign-off
+run, at most 1 mA at every corner). A trimmed part at code 0 draws
+about 96 mA at tt (model bench of the sign-off run, extracted core, the
+core_ipa_ma figure at each corner in the datasheet). Reject a part whose
+VDD_PA current lies below half of that figure at the tester's corner, or
+whose output power is below 13 dBm.
+
+Test time
+---------
+
+The macro's own share of the test time is short. From RST_N rising, the
+synchroniser needs 3 TRIM_CLK cycles, the start 1 and the search 8, which
+is 60 ns at 200 MHz. The code write-back takes one more cycle. The time per
+part is therefore set by the tester, by the settling of its supplies and RF
+source and by the averaging time of its ammeter and power meter, which are
+not part of the macro.
