@@ -1,6 +1,7 @@
 """Plots for the README from the last signoff run."""
 
 import csv
+import json
 import re
 import sys
 from pathlib import Path
@@ -9,9 +10,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from efpa import model_bench  # noqa: E402
+
 RUNS = ROOT / "build" / "signoff" / "efpa" / "spec"
+RECORDS = ROOT / "build" / "signoff" / "efpa_model_sweep" / "spec" / "model_sweep"
 STUDIES = ROOT / "build" / "attempts"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
@@ -71,15 +77,99 @@ def attempts():
     print(f"make_plots: wrote {out.relative_to(ROOT)}")
 
 
+def logged(path, pattern):
+    """Figures of one command log as floats, by the pattern's two groups."""
+    if not path.is_file():
+        raise SystemExit(f"make_plots: {path} is missing")
+    return {key: float(value) for key, value in re.findall(pattern, path.read_text())}
+
+
+def waveforms():
+    """Drain, mid node and gate at tt from the model bench's core run, with the model's drain."""
+    folder = RUNS / "model" / "tt"
+    path = folder / "core" / "core_waves.txt"
+    if not path.is_file():
+        raise SystemExit(f"make_plots: {path} is missing; run signoff run signoff/efpa.toml first")
+    time, (drain_p, drain_n, gate_p, gate_n, mid_p) = model_bench.read_columns(path, 5)
+    inputs = json.loads((folder / "model_inputs.json").read_text())
+    impedances = {int(n): complex(*z) for n, z in inputs["impedances"].items()}
+    shares = {int(n): share for n, share in inputs["shares"].items()}
+    _, _, found = model_bench.predict(np.array(inputs["volts_on"]), np.array(inputs["amps_on"]),
+                                      np.array(inputs["volts_off"]), np.array(inputs["charge"]), impedances,
+                                      shares, inputs["r_dc"], inputs["vdd"], inputs["duty"])
+
+    # Show the last three periods, with the model's turn-on placed at the gate's first 50% rise
+    period = 1 / inputs["f0"]
+    start = time[-1] - 3 * period
+    window = time >= start
+    half = 0.5 * gate_p[window].max()
+    rising = np.flatnonzero((gate_p[:-1] < half) & (gate_p[1:] >= half) & (time[:-1] >= start))
+    if not rising.size:
+        raise SystemExit("make_plots: the core's gate does not rise in the last three periods")
+    first_on = time[rising[0]]
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    shown = 1e9 * (time[window] - start)
+    axes.plot(shown, drain_p[window], label="DRAIN_P", color="tab:blue")
+    axes.plot(shown, drain_n[window], label="DRAIN_N", color="tab:cyan", linewidth=0.8)
+    axes.plot(shown, mid_p[window], label="mid node, P", color="tab:green", linewidth=0.8)
+    axes.plot(shown, gate_p[window], label="GATE_P", color="tab:orange", linewidth=0.8)
+    solved = found.solution
+    for cycle in range(-1, 3):
+        axes.plot(1e9 * (solved.t + cycle * period + first_on - start), solved.v, color="k", linewidth=0.8,
+                  linestyle="--", label="model drain" if cycle == 0 else None)
+    axes.set_xlim(0, 3e9 * period)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.set_title("tt, code 0: extracted core (solid), model (dashed, turn-on at the gate's 50% rise)", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    save(figure, "waveforms_tt.png")
+
+
+def supply_sweep():
+    """The model's output power and drain efficiency over VDD_PA at each corner."""
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
+    for corner in CORNERS:
+        found = logged(RECORDS / corner / "command.log", r"(?m)^vdd(\d+_(?:pout_dbm|eff_pct)) = (\S+)$")
+        supplies = sorted({int(key.split("_")[0]) for key in found})
+        if not supplies:
+            raise SystemExit(f"make_plots: no supply points in the {corner} record")
+        axes[0].plot([s / 1000 for s in supplies], [found[f"{s}_pout_dbm"] for s in supplies], marker="o",
+                     markersize=3, label=corner)
+        axes[1].plot([s / 1000 for s in supplies], [found[f"{s}_eff_pct"] for s in supplies], marker="o",
+                     markersize=3, label=corner)
+    axes[0].axhline(13, color="tab:red", linewidth=0.8)
+    axes[1].axhline(30, color="tab:red", linewidth=0.8)
+    axes[0].set_ylabel("output power (dBm)")
+    axes[1].set_ylabel("drain efficiency (%)")
+    for axis in axes:
+        axis.set_xlabel("VDD_PA (V)")
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.suptitle("Model at code 0, from each corner's stack and passives (make model-records)", fontsize=9)
+    figure.tight_layout()
+    save(figure, "model_supply.png")
+
+
+def save(figure, name):
+    out = ROOT / "doc" / name
+    figure.savefig(out)
+    print(f"make_plots: wrote {out.relative_to(ROOT)}")
+
+
 def main():
     if sys.argv[1:] == ["attempts"]:
         return attempts()
+    if sys.argv[1:] == ["model-sweep"]:
+        return supply_sweep()
+    waveforms()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         axes.plot(range(16), sweep(corner), marker="o", markersize=3, label=corner)
     axes.set_xlabel("trim code")
     axes.set_ylabel("drain at turn-on (V)")
-    axes.set_title("trim_sweep, schematic, every corner", fontsize=10)
+    axes.set_title("trim_sweep, core extracted, every corner", fontsize=10)
     axes.set_ylim(bottom=0)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)

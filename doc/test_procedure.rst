@@ -29,7 +29,7 @@ Power-up and reset
    TRIM_FAULT are low.
 4. Apply the RF clock and raise EN. The driver's input stage settles within
    20 ns of power-up.
-5. Run TRIM_CLK (at most 200 MHz, 50% duty). Give at least three TRIM_CLK
+5. Run TRIM_CLK (at most 166 MHz, 50% duty). Give at least three TRIM_CLK
    cycles after RST_N rises before the search starts, because the driver's
    clock-present level (RF_OK) reaches the search through a two-stage
    synchroniser.
@@ -43,8 +43,10 @@ Search
 7. Wait 8 TRIM_CLK cycles, then read TRIM_DONE, TRIM_FAULT and
    CODE_OUT[3:0].
 
-Each trial code is held for 7.5 ns before the detector samples the drain,
-so a faster TRIM_CLK than 200 MHz gives wrong decisions.
+Each trial code is held for one and a half TRIM_CLK cycles before the
+detector is strobed, and COMP is taken half a cycle later. The search logic
+is timed at 166 MHz with 1 ns for the detector's decision, so a faster
+TRIM_CLK can take a late decision near the threshold.
 
 Reading the result
 ------------------
@@ -105,7 +107,7 @@ Test time
 
 The macro's own share of the test time is short. From RST_N rising, the
 synchroniser needs 3 TRIM_CLK cycles, the start 1 and the search 8, which
-is 60 ns at 200 MHz. The code write-back takes one more cycle. The time per
+is 72 ns at 166 MHz. The code write-back takes one more cycle. The time per
 part is therefore set by the tester, by the settling of its supplies and RF
 source and by the averaging time of its ammeter and power meter, which are
 not part of the macro.

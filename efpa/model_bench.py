@@ -67,7 +67,7 @@ def stack_deck(header, netlist, code=CODE):
         "xcore rfin_p rfin_n en code3 code2 code1 code0 vcas vth strobe comp rf_ok dp dn vdd_pa vdd_drv 0 efpa_core",
         "",
         ".control",
-        "dc vdon 0 0.6 0.01",
+        "dc vdon 0 0.9 0.01",
         "wrdata stack_on.txt -i(vdon)",
         f"dc vdp 0 {RAMP_TOP_V} 0.02",
         "wrdata stack_leak.txt -i(vdp)",
@@ -339,27 +339,31 @@ def bench(folder, header, netlist, vdd):
 
 
 def sweep(folder, header, netlist, vdd):
-    """The model's output power, efficiency and turn-on voltage over VDD_PA and over the code."""
+    """The model's output power, efficiency and turn-on voltage over VDD_PA, over the code and with a 3f0 short."""
     decks = {f"stack{code}": stack_deck(header, netlist, code) for code in range(16)}
     decks["network"] = network_deck(header, netlist)
     simulate_all(folder, decks)
     impedances, shares, r_dc = network(folder / "network")
     figures = {}
 
-    # Step VDD_PA at the stored code, then the code at the corner's VDD_PA
-    points = [(f"vdd{round(1000 * supply)}", CODE, supply) for supply in SWEEP_SUPPLIES]
-    points += [(f"code{code}", code, vdd) for code in range(16)]
-    for label, code, supply in points:
+    # Step VDD_PA at the stored code, then the code at the corner's VDD_PA, then the stored
+    # code with an ideal short at 3f0 in place of the network's own impedance there
+    shorted = impedances | {3: 0j}
+    points = [(f"vdd{round(1000 * supply)}", CODE, supply, impedances) for supply in SWEEP_SUPPLIES]
+    points += [(f"code{code}", code, vdd, impedances) for code in range(16)]
+    points += [("short3f0", CODE, vdd, shorted)]
+    for label, code, supply, network_seen in points:
         stack = stack_inputs(folder / f"stack{code}")
         try:
             _, _, result = predict(stack["volts_on"], stack["amps_on"], stack["volts_off"], stack["charge"],
-                                   impedances, shares, r_dc, supply, DUTY)
+                                   network_seen, shares, r_dc, supply, DUTY)
         except ValueError as error:
             print(f"model: {label} has no solution: {error}", flush=True)
             figures[f"{label}_solved"] = 0
             continue
         figures |= {f"{label}_solved": 1, f"{label}_pout_dbm": 10 * math.log10(2 * result.p_out * 1e3),
                     f"{label}_eff_pct": 100 * result.efficiency, f"{label}_von_v": result.v_on}
+    figures["solved_points"] = sum(value for name, value in figures.items() if name.endswith("_solved"))
     return figures
 
 

@@ -4,15 +4,15 @@ import math
 import pya
 
 # Device sizes in um, as in the schematic
-PMOS_WIDTH = 484.0
-PMOS_FINGERS = 121
-NMOS_WIDTH = 292.0
-NMOS_FINGERS = 73
+PMOS_WIDTH = 628.0
+PMOS_FINGERS = 157
+NMOS_WIDTH = 236.0
+NMOS_FINGERS = 59
 LENGTH = 0.13
 
 # Fingers in one row. The PMOS block must stay within 20 um of its tap (LU.a).
-PMOS_ROW_FINGERS = 68
-NMOS_ROW_FINGERS = 61
+PMOS_ROW_FINGERS = 79
+NMOS_ROW_FINGERS = 30
 
 # Floorplan, in um
 ROW_PITCH = 5.0

@@ -32,11 +32,11 @@ RFIN_P/N -> efpa_drv_in -> PRE_P/N -> efpa_drv_out -> GATE_P/N -> efpa_switch ->
 ## Set-up
 
 You need the tools of this machine on the PATH: ngspice 45 with d_cosim,
-Icarus Verilog, KLayout, Magic and Netgen, Python 3 with the packages of
-`requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
-verdict is `SIGNOFF OPEN`.
+Icarus Verilog, KLayout, Magic, Netgen, OpenROAD-flow-scripts in
+`$FLOW_HOME`, Python 3.11 with its `venv` module, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
+stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Run the main job, the whole amplifier at the typical corner:
 
@@ -46,9 +46,15 @@ Run the project's tests (this is the command that CI calls):
 
     make test
 
-`bash .ci/run` installs the packages, builds the logic, draws and extracts
-the core, runs the tests, runs `signoff run` on every configuration in
-`signoff/`, prints `signoff/pending` and its own wall time.
+Both build the project's Python environment in `build/venv` from
+`requirements.txt` the first time, and the sign-off's own commands use it
+too. `bash .ci/run` installs the system packages, builds the environment,
+the logic and the drawn core and its extraction, runs the tests, runs
+`signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending` and its own wall time.
+
+The user's documents are `doc/datasheet.rst` (what the macro does, at every
+corner) and `doc/test_procedure.rst` (production trim and test).
 
 ## Pins
 
@@ -63,7 +69,7 @@ the core, runs the tests, runs `signoff run` on every configuration in
 | VTH | input | 20 mV | Detector threshold, referred to the detector tap (about 1/4 of the drain) |
 | EN | input | VDD_DRV logic | Driver enable. Low holds both switch gates low |
 | RST_N | input | VDD_DRV logic | Asynchronous reset, code 8 |
-| TRIM_CLK, TRIM_START | input | up to 200 MHz, 50% duty | Tester clock and search start |
+| TRIM_CLK, TRIM_START | input | up to 166 MHz, 50% duty | Tester clock and search start |
 | CODE_IN[3:0], CODE_LOAD | input | VDD_DRV logic | Stored code written back, or forced codes |
 | TRIM_DONE, TRIM_FAULT, CODE_OUT[3:0] | output | VDD_DRV logic | End of search, a failed search, and the code in use |
 
@@ -71,9 +77,13 @@ CODE_IN is taken on a TRIM_CLK rising edge while CODE_LOAD is high and is
 kept after CODE_LOAD falls. A field write of a stored code must therefore
 give at least one TRIM_CLK edge with CODE_LOAD high. CODE_LOAD high also
 stops or blocks a search. A search starts on a rising TRIM_START with EN high
-and takes 8 TRIM_CLK cycles. Each trial code is held 7.5 ns before the
-detector is strobed, so TRIM_CLK must not run faster than 200 MHz at 50%
-duty. Give TRIM_START at least three TRIM_CLK cycles after RST_N rises,
+and takes 8 TRIM_CLK cycles. Each trial code is held one and a half cycles
+before the detector is strobed (at least 7.5 ns), and COMP is taken half a
+cycle after the strobe. TRIM_CLK is therefore rated up to 166 MHz at 50%
+duty, where the routed logic meets setup with the 1 ns that the detector
+test allows for its decision (a 6 ns period in `flow/constraint.sdc`). The
+benches run TRIM_CLK at 200 MHz, where every code gives the detector a large
+overdrive and it decides well within the half cycle. Give TRIM_START at least three TRIM_CLK cycles after RST_N rises,
 because the driver's clock-present level passes a two-stage synchroniser.
 
 ## Trim flags
