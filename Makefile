@@ -23,7 +23,7 @@ include mk/studies.mk
 include mk/flow.mk
 
 # Run the whole amplifier at the typical corner
-pa: logic venv
+pa: logic venv extracted
 	signoff sim $(SIGNOFF_CONFIG) pa --corner tt
 
 # Run the project's own tests
@@ -31,7 +31,7 @@ test: logic venv
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off
-signoff: logic venv
+signoff: logic venv extracted
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

@@ -224,3 +224,62 @@ read 38 ps. **Cause.** The bench drove PRE from a 40 ps pulse through 10 ohm,
 a slower and weaker edge than the PRE stage gives into 3 pF. **Fix.** The
 bench drives PRE from copies of the PRE stage, on a supply of their own so
 that the printed power stays the output stage's. It reads 22 to 37 ps.
+
+The output stage's edge against the total power
+-----------------------------------------------
+
+**Seen.** With the last three driver stages at 0.6 of their width, the
+efpa_drv_out configuration read 45.9 ps of gate rise at ss_hot and 41.3 ps at
+ss_cold against the 40 ps budget, while the fall took 32 ps. **Cause.** The
+rise is the slow edge at ss_hot, where the PMOS is weakest at 1.08 V, and the
+NMOS had been made wider than its edge needs. **Fix.** The stage moved its
+width into the PMOS (628 um against 236 um of NMOS). That alone raised the
+gate's high time to 53% of the period and the drain current with it, which
+put 4 mW on the total at tt, so stage 6's PMOS was cut from 148 to 120 um to
+delay the rise of F and bring the switch duty back to 52%. The stage now
+reads 39.2 ps at ss_hot on its extracted layout, and pa gives 129.5 mW at tt
+and 13.2 dBm at ss_hot (``signoff sim`` of pa on this revision).
+
+The divider's current counted as drain charge
+---------------------------------------------
+
+**Seen.** The model bench's first charge table read 2.3 to 2.8 pF above
+1.2 V, rising with voltage, where junction capacitance should fall.
+**Cause.** The detector's divider holds 8 kohm of rppd from DRAIN_P to
+ground, and its V/8k current was integrated as charge. **Fix.** The bench
+sweeps the same disabled core at DC and subtracts that current from the
+ramp's before it integrates. The stack reads 1.6 pF above 1.2 V and 6.6 pF
+below 1 V at tt.
+
+The model's averaged capacitance did not settle
+-----------------------------------------------
+
+**Seen.** At the adopted operating point the model stopped with "C_avg did
+not settle" after 20 iterations, alternating between about 1.6 and 3 pF.
+**Cause.** A larger Cout raises the turn-on voltage, which shrinks the
+discharged swing to where the stack's capacitance is small, so the plain
+iteration has a slope near -1.5 at its fixed point. **Fix.** The model
+brackets the fixed point and narrows it by regula falsi, limited by count.
+
+The model bench ran its core transient twice
+--------------------------------------------
+
+**Seen.** The core run took 108 s in place of 50 s, and its log held every
+measure twice. **Cause.** In batch mode ngspice runs the deck's ``.tran`` and
+then the control block's ``run``. **Fix.** The transient is started only in
+the control block, which then writes the waveforms. A ``linearize`` there
+also made the measures run again on the new plot and fail, so the waveforms
+are written at the simulator's own steps.
+
+The COMP path did not close at 200 MHz
+--------------------------------------
+
+**Seen.** The routed search logic met setup by 0.15 ns at 200 MHz only with
+0.6 ns allowed for the detector's decision. With the 1 ns that the detector
+test checks, setup missed by 0.26 ns at the slow corner. Read at 0.6 ns, the
+detector left a trial 20 mV above its threshold undecided at ss_hot.
+**Cause.** The logic takes COMP on the rising edge half a cycle after
+STROBE rises. **Fix.** TRIM_CLK is rated and timed at 166 MHz, where setup
+is met by 0.26 ns and hold by 0.11 ns. Taking COMP one edge later would
+keep 200 MHz but give each bit three cycles, beyond the 10-cycle budget of
+the search.

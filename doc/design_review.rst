@@ -128,8 +128,9 @@ probes followed. Those findings are R13 to R24.
      - serious
      - The switch is sized from transistor runs of the stack in the switch
        study, not from a linear budget.
-     - ``make operating-point``, ``make attempt-2``. The model bench is not
-       built yet.
+     - ``make operating-point``, ``make attempt-2``, and the model bench,
+       which takes Ron at the model's current peak from a DC sweep of the
+       extracted stack.
    * - R15
      - The lv drain overshoots at turn-off under current, so a VCAS from a
        DC run breaks row 4.
@@ -164,16 +165,20 @@ probes followed. Those findings are R13 to R24.
      - Scaling the devices or adding a boost capacitor breaks row 5.
      - serious
      - No boost capacitor. The lv device grew by an eighth only, and the
-       driver's last three stages were cut to 0.6 of their width, which
-       gives 129.4 mW at tt and slows the switch gate edge past its 40 ps
-       budget at the slow corners.
+       driver's last three stages were cut to 0.6 of their width. The output
+       stage then moved its width into the PMOS (628 um, NMOS 236 um) for its
+       40 ps edge, and stage 6's PMOS was cut to 120 um to hold the duty, so
+       that the total at tt did not rise (R27).
      - Row power (pa, tt), and the driver bench's supply current.
    * - R21
      - A linear Cout misses the charge dumped at turn-on, so a tuning placed
        by the model is no evidence.
      - serious
-     - Every tuning was placed by transistor runs.
-     - The switch study. The model bench is not built yet.
+     - Every tuning was placed by transistor runs. The model averages Cout
+       over the swing that the network discharges and charges the energy
+       left on the stack at turn-on, from its Q(V), as a loss.
+     - The switch study, row model_agreement (model bench, tt) and row
+       model_efficiency (model bench, every corner).
    * - R22
      - pa and the sweeps together were about 1,760 ns of whole-circuit time.
      - serious
@@ -186,13 +191,82 @@ probes followed. Those findings are R13 to R24.
      - The driver's clock-present level (RF_OK) reaches the logic, which
        refuses or stops a search without it with TRIM_FAULT high and
        TRIM_DONE low. A search that ends at code 0 keeps TRIM_DONE high.
-     - Logic bench (no RF clock, clock lost during a search). The tester's
-       procedure is not written yet.
+     - Logic bench (no RF clock, clock lost during a search), row
+       idle_drain_current (idle bench, every corner), and the current or
+       power check at the stored code in the test procedure.
    * - R24
      - Boosted or DC cascodes near ZVS gave 2 to 5 mW a side.
      - serious
      - Recorded as the attempts' main figure.
      - ``doc/attempts/zvs_tradeoff.png``.
+
+Review of the model, the flow and the output stage
+--------------------------------------------------
+
+R25 to R30 were found in the runs of the model bench, the routed logic and
+the output stage at every corner, and each was worked through with its
+failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The first charge table of the stack read 2.3 to 2.8 pF above 1.2 V,
+       rising with voltage, because the detector's 8 kohm divider on DRAIN_P
+       draws V/8k during the ramp.
+     - serious
+     - The model bench sweeps the same off core at DC and takes that
+       current out of the ramp's before it integrates. The stack then reads
+       1.6 pF above 1.2 V and 6.6 pF below 1 V.
+     - ``tests/test_model_bench.py`` (a known capacitance beside a known
+       conductance).
+   * - R26
+     - At the adopted point the plain iteration of the averaged Cout does
+       not settle, because the turn-on voltage moves faster with Cout than
+       the averaged swing does.
+     - minor
+     - The model brackets the fixed point and narrows it by regula falsi.
+     - ``tests/test_model.py`` and the model bench at every corner.
+   * - R27
+     - The output stage's rise missed its 40 ps budget at ss_hot (45.9 ps)
+       and ss_cold, traded for the total power.
+     - serious
+     - The stage leans on its PMOS, which sets the slow edge. The skew
+       lengthened the gate's high time and the drain current with it, so
+       stage 6's PMOS was cut to bring the duty back.
+     - Row gate_edge (configuration efpa_drv_out), row power (pa, tt) and
+       rows function and pout (pa, ss_hot).
+   * - R28
+     - With the skewed stage, the output stage alone gives a 53% duty in its
+       own bench, outside the 50 ± 2% budget of the stage.
+     - minor
+     - Held. Stage 6 compensates it, so the switch gate in the whole chain
+       is high for 52% of the period at the lv threshold.
+     - The drv_out bench prints duty_p_pct, and the model bench's core run
+       prints core_duty.
+   * - R29
+     - The routed logic takes COMP half a TRIM_CLK cycle after STROBE rises.
+       With the 1 ns that the detector test allows for the decision, setup
+       misses by 0.26 ns at 200 MHz, and at 0.6 ns a 20 mV overdrive at
+       ss_hot is still undecided.
+     - serious
+     - TRIM_CLK is rated and timed at 166 MHz (6 ns). The benches still run
+       it at 200 MHz, where every code gives a large overdrive.
+     - Rows flow_setup and flow_hold (flow, slow and fast corners, 5%
+       derate) and the detector test's 1 ns check.
+   * - R30
+     - A stored code hides a dead clock or detector path from the flags.
+     - serious
+     - With no RF clock the driver holds both switches off, so the tester's
+       check of the VDD_PA current or the output power at the stored code
+       rejects the part.
+     - Row idle_drain_current (idle bench) and the test procedure.
 
 Found while the first cut was built
 -----------------------------------

@@ -94,13 +94,22 @@ Check at the stored code
 
 The output power must be at least 13 dBm. The flags do not show a dead
 clock path once a code is stored, but the current does. With EN high and no
-RF clock the driver holds both switches off, and VDD_PA draws 0.24 mA at
-tt, which is the detector divider's current (idle bench of the sign-off
-run, at most 1 mA at every corner). A trimmed part at code 0 draws
-about 96 mA at tt (model bench of the sign-off run, extracted core, the
-core_ipa_ma figure at each corner in the datasheet). Reject a part whose
-VDD_PA current lies below half of that figure at the tester's corner, or
-whose output power is below 13 dBm.
+RF clock the driver holds both switches off, and VDD_PA then draws only the
+detector divider's current. The sign-off run of this revision gives, with
+the extracted core:
+
+==========  ==============================  ==============================
+Corner      VDD_PA current, trimmed part    VDD_PA current, no RF clock
+            at code 0 (model bench, core)   (idle bench)
+==========  ==============================  ==============================
+tt          93.8 mA                         0.24 mA
+ss_cold     75.0 mA                         0.21 mA
+ss_hot      71.2 mA                         0.20 mA
+ff_hot      105.9 mA                        0.28 mA
+==========  ==============================  ==============================
+
+Reject a part whose VDD_PA current lies below half of the trimmed figure at
+the tester's conditions, or whose output power is below 13 dBm.
 
 Test time
 ---------

@@ -1,0 +1,229 @@
+efpa datasheet
+==============
+
+efpa is a 2.4 GHz differential switching power amplifier for a low-power
+radio, delivered as a hard macro on IHP SG13G2. It takes a 0 dBm sine clock
+on each side, squares it in an inverter driver, and switches a pair of
+sg13_lv common-source devices under sg13_hv cascodes. Each drain is fed from
+VDD_PA through a three-element class-E/F2,3 tank and drives the 50 ohm load
+through DC blocks and a coupled-inductor balun. A 4-bit capacitor bank on
+each drain trims the switch's zero-voltage-switching (ZVS) point, and an
+on-macro detector with a successive-approximation search sets the code in
+production test.
+
+The drawn core of the macro is the driver's output stage, the switch pair
+and the trim bank. The input stage and the detector are schematics, the
+trim logic is synthesised and routed by the stock OpenROAD flow, and the
+tanks and the balun lie outside the macro, modelled with inductors of
+Q = 10.
+
+.. code-block:: text
+
+             efpa_driver                        VDD_PA
+  RFIN_P/N -> efpa_drv_in -> PRE_P/N -> efpa_drv_out -> GATE_P/N -> efpa_switch -> DRAIN_P/N -> DC blocks -> balun -> 50 ohm
+                 |    \                                  | (VCAS)      |  tanks to VDD_PA
+                 |     RF_OK ------------+   efpa_trim_bank +----------+
+                 |                       |    (CODE[3:0])              |
+                 +--> efpa_detector <-- DRAIN_P (dummy on DRAIN_N)     |
+                      (VTH, STROBE) --> COMP --> efpa_trim_sar --> CODE[3:0]
+
+The switch cannot reach ZVS at this drain supply. Below about 1 V the
+cascode's channel and mid node add to the drain, which then shows 6.6 pF per
+side against 1.6 pF above 1.2 V, and the class-E/F2,3 waveform leaves almost
+no network current to remove that charge before turn-on. The stage therefore runs hard-switched,
+turning on with the drain near VDD_PA, and is tuned for output power,
+efficiency, voltage stress and total power. The search still runs and ends
+at code 0, which is also the code with the lowest turn-on voltage. The
+turn-on rows of the specification are printed below as unmet, with the
+best figures of three recorded attempts.
+
+Pins
+----
+
+==============================  =========  ==================================  ==========================================================
+Pin                             Direction  Range                               Function
+==============================  =========  ==================================  ==========================================================
+RFIN_P, RFIN_N                  input      0 dBm available, 50 ohm each side   2.4 GHz differential sine clock
+DRAIN_P, DRAIN_N                inout      up to 2.2 V peak                    Cascode drains, to the tanks and the balun
+VDD_PA                          supply     0.9 to 1.0 V                        Drain supply through the tanks
+VDD_DRV                         supply     1.08 to 1.32 V                      Driver, detector and trim logic
+VSS                             ground
+VCAS                            input      1.8 V                               Cascode gate bias and the rail of the trim level shifters
+VTH                             input      20 mV                               Detector threshold, at the detector tap (about 1/4 of the drain)
+EN                              input      VDD_DRV logic                       Driver enable. Low holds both switch gates low
+RST_N                           input      VDD_DRV logic                       Asynchronous reset to code 8
+TRIM_CLK                        input      up to 166 MHz, 50% duty             Trim clock
+TRIM_START                      input      VDD_DRV logic                       Search start, on a rising edge
+CODE_IN[3:0], CODE_LOAD         input      VDD_DRV logic                       Stored code written back, or a forced code
+TRIM_DONE, TRIM_FAULT           output     VDD_DRV logic                       End of search, and a search that ended at code 0 or 15 or lost the RF clock
+CODE_OUT[3:0]                   output     VDD_DRV logic                       Code in use (the logic's CODE port)
+==============================  =========  ==================================  ==========================================================
+
+Operating conditions
+--------------------
+
+=====================================  ===========================================
+Condition                              Range
+=====================================  ===========================================
+Carrier                                2.4 GHz
+RF input                               0 dBm available from 50 ohm on each side, antiphase
+Drain supply VDD_PA                    0.9 to 1.0 V
+Driver supply VDD_DRV                  1.08 to 1.32 V
+Junction temperature                   -40 to 85 C
+Load                                   50 ohm at the balun output
+VCAS                                   1.8 V from a source of at most 5 ohm
+VTH                                    20 mV from a source of at most 100 ohm
+=====================================  ===========================================
+
+VCAS must be applied before VDD_PA, so that the cascode holds the sg13_lv
+drains below 1.32 V. The test procedure gives the full power-up order.
+
+Performance
+-----------
+
+The tables below hold every row of the sign-off at every corner. The
+corners are tt (0.95 V, 1.2 V, 27 C), ss_cold and ss_hot (0.9 V, 1.08 V,
+-40 and 85 C, passives at their worst-case values) and ff_hot (1.0 V,
+1.32 V, 85 C, passives at their best-case values). All figures come from
+``signoff run`` on each configuration of this revision. In the whole-amplifier
+runs the output stage, the switch pair and the trim bank are simulated from
+their extracted layout (capacitance), and the input stage, the detector, the
+passives and the logic's output buffers are schematics with estimated wire
+loads. The rows that name the model hold the model's figures. A figure in
+bold misses its limit, and a dot marks a row that is judged at tt alone.
+
+.. include:: datasheet_rows.rst
+
+Rows out of reach
+-----------------
+
+Three rows are out of reach with this switch, after the analysis and three
+recorded attempts (Attempt 1: cascode sized for current; Attempt 2:
+DC-biased stack at a protecting VCAS; Attempt 3: boosted cascode gate on a
+low VCAS). Each is a switch study on kit transistors with pulse-driven gates
+and the network, rerun by ``make attempt-1``, ``attempt-2`` or
+``attempt-3``. The rows stay printed as unmet.
+
+==========================================  ========================================  ===========================================
+Row                                         This design                               Best figure of the attempts
+==========================================  ========================================  ===========================================
+Turn-on voltage, at most 15% of VDD_PA      97 to 127% of VDD_PA (pa)                 7% at tt but 24% at ss_hot, at 10.8 dBm and
+                                                                                      14% (boosted cascode gate, attempt 3)
+Turn-on voltage, every mismatch sample      102 to 105% at tt (pa, 8 samples)         as above
+Decision changes exactly once over codes    0 changes at every corner (trim_sweep)    needs a code near ZVS, which no attempt
+                                                                                      reached at useful power
+==========================================  ========================================  ===========================================
+
+The reason is the stack's charge below about 1.2 V. The hv channel forms
+and the mid node joins the drain there, which gives the drain about four
+times its capacitance above 1.2 V (6.6 against 1.6 pF per side at tt, model
+bench). The E/F2,3 waveform has almost no network current just before
+turn-on to remove that charge, so the drain turns on near VDD_PA, and a
+tuning that lowers the turn-on voltage gives up the output power. The
+design notes (The cascode switch cannot reach zero-voltage switching) give
+the analysis.
+
+Trim
+----
+
+The search runs from code 8, MSB first, and keeps a bit when COMP is low,
+which means the drain was below the threshold at turn-on. It takes 8
+TRIM_CLK cycles after the start. Each trial code is held one and a half
+cycles before the detector is strobed, and COMP is taken half a cycle after
+the strobe. The flags tell the result:
+
+=========  ==========  =====================================================
+TRIM_DONE  TRIM_FAULT  Meaning
+=========  ==========  =====================================================
+0          0           No search since reset, or CODE_LOAD stopped it
+1          0           The search ended at a code from 1 to 14
+1          1           The search ended at code 0 or 15
+0          1           The search was refused or stopped because the driver
+                       saw no RF clock
+=========  ==========  =====================================================
+
+With this switch the drain is far above the threshold at every code, so
+every good part ends at code 0 with TRIM_DONE and TRIM_FAULT high. Code 0 is
+also the code with the lowest turn-on voltage at every corner, because each
+added unit of the bank raises it (trim_sweep, below). The operating point is
+tuned at code 0. A stored code is written back with CODE_IN and CODE_LOAD
+and one TRIM_CLK rising edge, as the test procedure describes.
+
+The trim bank's step is 28.1 to 35.3 fF per side on its extracted layout
+(configuration efpa_trim_bank), and the two sides' steps and turn-on
+voltages match within the mismatch rows above.
+
+Main curves
+-----------
+
+The plots are drawn by ``make plots`` and ``make model-records``
+(``doc/make_plots.py``) from the runs that their captions name.
+
+.. figure:: waveforms_tt.png
+
+   Drain, mid node and switch gate at tt, code 0, from the model bench's
+   run of the extracted core, with the model's drain from the same
+   corner's stack and passives.
+
+.. figure:: model_supply.png
+
+   Output power and drain efficiency against VDD_PA at code 0, from the
+   model at each corner (``make model-records``). At 0.95 V and tt the model
+   reads 0.3 dB and 1.7 points above the extracted core (model bench).
+
+.. figure:: trim_sweep.png
+
+   Drain voltage at turn-on against the trim code at each corner, from the
+   trim_sweep runs of the sign-off (extracted core).
+
+Model
+-----
+
+The model solves the drain's periodic steady state by Kee's linear-algebra
+method for arbitrary harmonic tuning (Kee's thesis, Chapter 5), with the
+switch as Ron when on and the charge-averaged Cout when off. The model
+bench takes its inputs at each corner from runs of the extracted stack and
+the passives, and compares the model with the extracted core at code 0.
+
+=======  =================  ================  =====================  ================  =============
+Corner   Output power       Drain efficiency  Efficiency difference  Drain at turn-on  Drain peak
+         model / core       model / core                             model / core      model / core
+=======  =================  ================  =====================  ================  =============
+tt       15.59 / 15.29 dBm  39.6 / 37.9%      1.66 points            0.85 / 0.96 V     2.12 / 2.00 V
+ss_cold  14.51 / 13.95 dBm  37.1 / 36.8%      0.30 points            0.76 / 0.87 V     2.00 / 1.81 V
+ss_hot   13.56 / 13.17 dBm  32.4 / 32.4%      0.04 points            0.81 / 0.96 V     1.87 / 1.72 V
+ff_hot   16.03 / 15.88 dBm  38.9 / 36.6%      2.33 points            1.01 / 1.27 V     1.97 / 2.11 V
+=======  =================  ================  =====================  ================  =============
+
+The model takes Ron of 2.4 ohm at tt (3.9 ohm at ss_hot) at its conduction
+peak of about 118 mA, and an averaged Cout of 2.0 to 2.3 pF. Its switch
+closes at once, while the real gate rises over 30 to 40 ps, so it reads 0.15
+to 0.56 dB high in power and turns on lower. Row model_agreement compares the
+drain efficiency at tt (at most 4 points). The model's own records over
+VDD_PA, the code and an ideal 3f0 short, at each corner
+(``make model-records``), are:
+
+.. include:: model_records.rst
+
+An ideal short at 3f0 would add 1.8 to 2.3 points and about 0.45 dB at the
+slow corners, where the passives' worst-case capacitors detune the tank's
+own short.
+
+Layout
+------
+
+The drawn core is three cells, each drawn by a KLayout script from the
+kit's PCells. Each passes the kit's DRC and an LVS match in its own
+configuration.
+
+==============  =========  ===================  ==============================================
+Cell            Area       Wiring capacitance   Its own row, extracted
+==============  =========  ===================  ==============================================
+efpa_drv_out    2349 um2   436 fF               Gate edge at most 40 ps: 39.2 ps at ss_hot
+efpa_switch     6233 um2   1762 fF              lv drain peak at most 1.32 V: 1.09 V at ff_hot
+efpa_trim_bank  12562 um2  606 fF               Trim step 20 to 45 fF: 28.1 to 35.3 fF
+==============  =========  ===================  ==============================================
+
+.. image:: layout_efpa_switch.png
+.. image:: layout_efpa_drv_out.png
+.. image:: layout_efpa_trim_bank.png

@@ -9,15 +9,16 @@ coupled-inductor balun. A 4-bit capacitor bank on each drain trims the
 zero-voltage-switching (ZVS) point. An on-macro detector samples the drain
 just before turn-on, and a successive-approximation search sets the code.
 
-The amplifier delivers 15.3 dBm at 38% drain efficiency at the typical
-corner from 129 mW in all, and more than 13 dBm at every corner, with the driver's last stage,
-the switch pair and the trim bank simulated from their extracted layout. The
-switch does not reach ZVS. Three recorded attempts (`doc/attempts`) found no
+The amplifier delivers 15.3 dBm at 37.9% drain efficiency at the typical
+corner from 129.5 mW in all, and at least 13.2 dBm at every corner, with the
+driver's last stage, the switch pair and the trim bank simulated from their
+extracted layout. The switch does not reach ZVS. Three recorded attempts (`doc/attempts`) found no
 tuning of this cascode that turns on near zero volts at useful power, so the
 stage runs hard-switched at the operating point that meets the output power,
-efficiency, voltage-stress and total-power rows, and the turn-on, search and decision rows
-stand as out of reach. Every open item is listed in `signoff/pending`, and
-`doc/design_notes.rst` gives the reasons.
+efficiency, voltage-stress and total-power rows, and the turn-on and
+decision rows stand as out of reach. Every open item is listed in
+`signoff/pending`, and `doc/design_notes.rst` gives the reasons. The user's
+description of the macro is `doc/datasheet.rst`.
 
 ```
            efpa_driver                        VDD_PA
@@ -104,39 +105,44 @@ code.
 
 ## Results
 
-The figures below come from `signoff run signoff/efpa.toml` and the three
-analog configurations of this revision. In every run the driver's last stage,
-the switch pair and the trim bank are their extracted layouts (wiring
-capacitance, `make extracted`), and efpa_drv_in, the detector, the passives
-and the logic's output buffers are schematics with estimated wire loads.
-signoff labels such a mixed run "on the schematic". No figure comes from the
-model, which does not exist yet.
+The figures below come from `signoff run` on `signoff/efpa.toml` and the
+three analog configurations, run by `.ci/run` on a clean clone of this
+revision. In every run the driver's last stage, the switch pair and the trim
+bank are their extracted layouts (wiring capacitance, `make extracted`), and
+efpa_drv_in, the detector, the passives and the logic's output buffers are
+schematics with estimated wire loads. signoff labels such a mixed run "on
+the schematic". The figures of the model bench are marked as the model's.
+`doc/datasheet.rst` holds every row at every corner.
 
 | Figure | Value | Limit | Run, corner |
 |---|---|---|---|
-| Output power after trim | 15.3 dBm | at least 13 dBm | pa, tt |
-| Output power after trim, slowest corner | 13.2 dBm | at least 13 dBm | pa, ss_hot (14.0 at ss_cold, 15.9 at ff_hot) |
-| Drain efficiency after trim, balun included | 38.0% at tt, 32.6% at ss_hot | at least 30% | pa, every corner |
-| Drain efficiency at code 8, before trim | 37.6% | printed | pa, tt |
-| Power-added efficiency | 35.8% at tt, 29.5% at ss_hot | stretch, 25% | pa |
-| Second harmonic at the load | -70 dBc at ss_hot, -34 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
-| Turn-on voltage magnitude | 0.97 V (102%) at tt, 127% at ff_hot | at most 15% of VDD_PA | pa; out of reach |
-| Turn-on voltage, mismatch samples | 103 to 107% | at most 15% | pa, 8 samples at tt; out of reach |
+| Output power after trim | 15.29 dBm | at least 13 dBm | pa, tt |
+| Output power after trim, slowest corner | 13.17 dBm | at least 13 dBm | pa, ss_hot (13.95 at ss_cold, 15.88 at ff_hot) |
+| Drain efficiency after trim, balun included | 37.9% at tt, 32.4% at ss_hot | at least 30% | pa, every corner |
+| Drain efficiency at code 8, before trim | 37.5% | printed | pa, tt |
+| Power-added efficiency | 35.7% at tt, 29.3% at ss_hot | stretch, 25% | pa |
+| Second harmonic at the load | -70.9 dBc at ss_hot, -36.6 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
+| Turn-on voltage magnitude | 0.96 V (101%) at tt, 127% at ff_hot | at most 15% of VDD_PA | pa; out of reach |
+| Turn-on voltage, mismatch samples | 102 to 105% | at most 15% | pa, 8 samples at tt; out of reach |
 | Cascode drain peak | 2.11 V | at most 3.5 V | pa, ff_hot |
 | sg13_lv drain peak | 1.09 V | at most 1.32 V | pa, ff_hot |
-| Total power, both supplies | 129.4 mW | at most 130 mW | pa, tt |
+| Total power, both supplies | 129.5 mW | at most 130 mW | pa, tt |
 | Searched code against the best code of the sweep | 0 codes | at most 1 | trim_sweep, every corner |
 | Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, every corner; out of reach |
+| Model drain efficiency against the extracted core | 1.66 points (0.04 to 2.33 at the other corners) | at most 4 points at tt | model, tt |
+| Model drain efficiency | 39.6% at tt, 32.4% at ss_hot | at least 30% (own row) | model, every corner; the model's |
+| VDD_PA current with no RF clock | 0.24 mA at tt, 0.28 mA at ff_hot | at most 1 mA (own row) | idle, every corner |
 | Sides' turn-on voltages at one code, difference | at most 0.54% of VDD_PA | at most 4% | mismatch, 8 samples |
 | Sides' trim steps, difference | at most 4.1% of a step | at most 5% | mismatch, 8 samples |
 | Input stage settling from power-up | 8.75 ns | at most 20 ns | driver, ss_hot |
 | Input stage loop phase margin | 71 deg | at least 60 deg | driver, tt |
-| Switch gate edges, 10 to 90% | 48 ps rise, 34 ps fall | 40 ps budget | driver, ss_hot; missed, traded for the total power |
+| Switch gate edge, 10 to 90% | 39.2 ps | at most 40 ps | drv_out (efpa_drv_out), ss_hot |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
+| Trim logic route violations, setup and hold slack | 0, +0.263 ns, +0.106 ns | 0, at least 0, at least 0 | flow, slow and fast with 5% derate |
 
 The search ends at code 0 with TRIM_FAULT at every corner, which is also the
 code with the smallest turn-on voltage, because each added unit of the bank
-raises the turn-on voltage (0.97 V at code 0 and 1.20 V at code 15 at tt).
+raises the turn-on voltage (0.96 V at code 0 and 1.19 V at code 15 at tt).
 
 ![Drain voltage at turn-on against the trim code](doc/trim_sweep.png)
 
@@ -191,13 +197,12 @@ cell alone, and `signoff/efpa.toml` simulates the extracted netlists.
 
 | Cell | Size | Row of its own |
 |---|---|---|
-| efpa_drv_out | 2053 um2, 398 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 26.6 ps at tt, 45.9 ps at ss_hot, missed at ss_cold and ss_hot |
+| efpa_drv_out | 2349 um2, 436 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 28.4 ps at tt, 39.2 ps at ss_hot |
 | efpa_switch | 6233 um2, 1762 fF of wiring | lv drain peak at most 1.32 V, pulse-driven: 1.09 V at ff_hot |
 | efpa_trim_bank | 12562 um2, 606 fF of wiring | trim step 20 to 45 fF: 28.1 to 35.3 fF |
 
-Each passes the kit's KLayout DRC and an LVS match. The output stage's own
-row is missed at the slow corners, because its last three stages were cut to
-0.6 of their width so that the total power at tt meets its limit. The planted layout fault
+Each passes the kit's KLayout DRC and an LVS match and meets its own row at
+every corner. The planted layout fault
 (`tests/faults/switch_cascode_gate_open.patch`, one side's cascode gates left
 off the VCAS bus) is caught by LVS in `signoff/efpa_switch.toml`.
 
@@ -207,6 +212,90 @@ off the VCAS bus) is caught by LVS in `signoff/efpa_switch.toml`.
 
 The pictures are drawn by `make layout-png`.
 
+## The model
+
+`efpa/model.py` solves the periodic steady state of one drain by Kee's
+linear-algebra method for arbitrary harmonic tuning (Kee's thesis, Chapter
+5), with the switch as Ron when on and a linear Cout. The network is given
+by the impedance that one drain sees at each harmonic (half the differential
+impedance at odd harmonics, the common-mode one at even harmonics), and
+above the last given harmonic the drain sees Cout alone. The current into
+the switch and Cout then holds only the given harmonics, its on-state RC
+response and off-state integral are closed forms, and one linear solve gives
+the waveform. The tests (`tests/test_model.py`) reproduce class E (peak
+drain 3.562 VDD, peak switch current 2.862 I_DC, shunt C 0.1836/(ωR),
+output 0.5768 VDD²/R) and the E/F figures of Kee's paper, Tables II and III.
+Because a linear Cout misses the charge that the stack holds below about
+1.2 V, `amplifier` averages Cout over the swing that the network
+discharges, from the stack's Q(V), and charges the energy left on the drain
+and mid node at turn-on to the supply as a loss.
+
+The model bench (`efpa/model_bench.py`, bench `model`) runs at each corner.
+It sweeps the extracted switch on at DC (Ron at the model's conduction
+peak), ramps the drains of the disabled core at code 0 (Q(V), less the
+detector divider's DC current), runs the tanks and balun at f0 to 5f0 (.ac,
+schematic passives), solves the model at a duty of 0.5, and simulates the
+extracted core at code 0 for 13.4 ns. Its figures named `core_` are the
+extracted core's, the rest the model's.
+
+| Corner | Output power, model / core | Drain efficiency, model / core | Difference | Drain at turn-on, model / core |
+|---|---|---|---|---|
+| tt | 15.59 / 15.29 dBm | 39.6 / 37.9% | 1.66 points | 0.85 / 0.96 V |
+| ss_cold | 14.51 / 13.95 dBm | 37.1 / 36.8% | 0.30 points | 0.76 / 0.87 V |
+| ss_hot | 13.56 / 13.17 dBm | 32.4 / 32.4% | 0.04 points | 0.81 / 0.96 V |
+| ff_hot | 16.03 / 15.88 dBm | 38.9 / 36.6% | 2.33 points | 1.01 / 1.27 V |
+
+The model's output power reads 0.15 to 0.56 dB high and its turn-on voltage
+low, because its switch closes at once while the gate takes 30 to 40 ps, and
+its drain efficiency agrees within 2.4 points at every corner. Row
+model_agreement (at most 4 points at tt) is met. The project's row
+model_efficiency holds the model's efficiency to the 30% of row 2 at every
+corner, and the planted fault `tests/faults/tank_l2_resistance_decade.patch`
+(the tank's L2 with 4.42 ohm in place of 0.442 ohm, a Q of 1) drops it to
+19.4 to 22.6% (the faults check of the same run).
+
+`make model-records` runs the model over VDD_PA and over the code at each
+corner (`signoff/records/efpa_model_sweep.toml`, outside CI) and draws the
+plot and table below. Its last run, on this revision, solved every point.
+
+![Model output power and efficiency against VDD_PA](doc/model_supply.png)
+
+Output power and drain efficiency, the model's, at code 0 over VDD_PA and at
+the corner's VDD_PA over the code:
+
+| Corner | 0.90 V | 0.95 V | 1.00 V | code 0 | code 8 | code 15 | 3f0 shorted |
+|---|---|---|---|---|---|---|---|
+| tt | 15.13 dBm, 39.2% | 15.59 dBm, 39.6% | 16.02 dBm, 39.9% | 15.59 dBm, 39.6% | 15.57 dBm, 39.1% | 15.57 dBm, 38.9% | 15.72 dBm, 40.3% |
+| ss_cold | 14.51 dBm, 37.1% | 14.94 dBm, 37.3% | 15.34 dBm, 37.4% | 14.51 dBm, 37.1% | 14.48 dBm, 36.5% | 14.46 dBm, 36.2% | 14.99 dBm, 39.4% |
+| ss_hot | 13.56 dBm, 32.4% | 13.98 dBm, 32.5% | 14.36 dBm, 32.6% | 13.56 dBm, 32.4% | 13.52 dBm, 31.8% | 13.51 dBm, 31.6% | 14.01 dBm, 34.2% |
+| ff_hot | 15.12 dBm, 38.0% | 15.59 dBm, 38.5% | 16.03 dBm, 38.9% | 16.03 dBm, 38.9% | 16.03 dBm, 38.6% | 16.02 dBm, 38.5% | 16.18 dBm, 39.5% |
+
+The code moves the model's efficiency by less than 1 point, and an ideal
+3f0 short would add about 0.45 dB and 1.8 to 2.3 points at the slow corners,
+where the tank's own short is lost with worst-case capacitors.
+
+## The trim logic through OpenROAD
+
+`flow/run.sh` takes `rtl/efpa_trim_sar.sv` through the stock
+OpenROAD-flow-scripts flow on ihp-sg13g2 (`make flow`, bench `flow`), from
+synthesis by Yosys's built-in slang front end to the filled layout, on two
+threads. It then times the routed block with OpenSTA once with the slow and
+once with the fast Liberty, each alone, on the flow's SPEF with a 5%
+derate, and `efpa/flow_report.py` prints the route violations and the worse
+setup and hold slack of the two corners.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Route violations | 0 | 0 |
+| Setup slack, worse of slow and fast | +0.263 ns (slow) | at least 0 |
+| Hold slack, worse of slow and fast | +0.106 ns (fast) | at least 0 |
+
+The block has 15 flip-flops and 126 cells in a 140 x 140 um die (the
+platform's power ring sets the size). TRIM_CLK is constrained at 6 ns,
+because COMP is taken half a cycle after STROBE and the detector test allows
+1 ns for its decision. At 5 ns that path misses setup by 0.26 ns (see the
+design notes). The flow takes about 70 s.
+
 ## Studies outside CI
 
 | Target | What it runs |
@@ -214,7 +303,8 @@ The pictures are drawn by `make layout-png`.
 | `make attempt-1`, `attempt-2`, `attempt-3` | The three ZVS attempts, in the switch study (`efpa/stage.py`) |
 | `make operating-point` | The search for the least total power at 13 dBm at ss_hot |
 | `make crossings` | Each block's shortest bench at the crossings, and the detector test there |
-| `make attempt-plots`, `make plots` | The plots above |
+| `make model-records` | The model over VDD_PA, the trim code and an ideal 3f0 short at each corner, its plot and table |
+| `make attempt-plots`, `make plots` | The plots above and in the datasheet |
 
 `make crossings` ran at the four crossings of the specification's ranges:
 slow and cold at the high supplies (ss_cold_high: ss, -40 C, 1.0 and
@@ -226,29 +316,32 @@ ff_hot_wcs). Its last run, on this revision, with the drawn core extracted:
 |---|---|---|---|
 | Input stage settling | at most 20 ns | 10.8 ns | ff_hot_wcs |
 | Input stage phase margin | at least 60 deg | 70.6 deg | ss_cold_high |
-| Output stage gate edge | at most 40 ps | 49.2 ps, missed (as at ss_hot) | ss_hot_bcs |
+| Output stage gate edge | at most 40 ps | 41.5 ps, missed | ss_hot_bcs |
 | Switch lv drain peak | at most 1.32 V | 1.10 V | ff_hot_wcs |
 | Trim step | 20 to 45 fF | 27.7 to 35.4 fF | every crossing |
 | Balun 2f0 balance | at most 1% | 7e-10 % | every crossing |
 | Detector decision point at the drain | 80 mV within 40 mV | 88.7 mV (+8.7) | ss_cold_high |
 
-Only the output stage's edge misses there, as it does at the slow corners;
-it is listed in `signoff/pending`. The whole amplifier (pa) and the trim
-sweep were not run at the crossings.
+Only the output stage's edge misses there, by 1.5 ps at ss_hot_bcs, where it
+meets its row at ss_hot with the worst-case passives (39.2 ps). It is listed
+in `signoff/pending`. The whole amplifier (pa), the trim sweep and the model
+bench were not run at the crossings.
 
 ## Simulation cost
 
-pa runs 71 ns of simulated time and took 535 s of CPU at tt when run alone
-(`signoff sim`, before the last driver stages were cut), 7.5 s per simulated
-ns with the extracted core. trim_sweep runs four parts of four
-codes (44 ns each) and a search run (58 ns) side by side, 1,696 s of CPU at
-tt. driver runs 30 ns and an .ac sweep, mismatch 12 ns and two .ac points,
-and the analog configurations' benches 6 to 10 ns.
+pa runs 71 ns of simulated time, 7.5 s of CPU per simulated ns at tt with
+the extracted core. trim_sweep runs four parts of four codes (44 ns each)
+and a search run (58 ns) side by side, about 1,700 s of CPU a corner. The
+model bench runs its stack, network and core (13.4 ns) side by side, about
+90 s of CPU a corner, the idle bench 12 ns, driver 30 ns and an .ac sweep,
+mismatch 12 ns and two .ac points, and the analog configurations' benches 6
+to 10 ns. The flow takes about 70 s on two threads.
 
-`signoff run signoff/efpa.toml` took 1,691 s (28 minutes) of wall time on 8
-cores, and the three analog configurations about 40 s together. The last
-`.ci/run` on a clean clone of this revision took 1,825 s (30 minutes) of wall
-time on 8 cores, just over the 30 minutes that CI aims at.
+The last `.ci/run` on a clean clone took 1,418 s (24 minutes) of wall time
+on 8 cores, within the 30 minutes that CI aims at. It ran on the design of
+this revision, before its documents and plots were written and before
+`make pa` and `make signoff` were given the extraction as a prerequisite.
+Neither change touches what CI runs.
 
 ## Files
 
@@ -258,9 +351,10 @@ time on 8 cores, just over the 30 minutes that CI aims at.
 | `spice/passives/` | Tank and balun models, inductors with Q = 10 |
 | `layout/` | Layout scripts of the drawn core, the picture script and the extraction set-up |
 | `rtl/efpa_trim_sar.sv` | Trim search |
+| `flow/` | OpenROAD flow settings, constraints, the flow script and its timing script |
 | `tb/` | Icarus bench of the search and its co-simulation check |
 | `benches/` | ngspice benches, the design biases, the d_cosim wrapper and the pa fixture |
-| `efpa/` | Trim sweep, switch study, passives and bank measurements, finger gathering, ngspice runner |
+| `efpa/` | Waveform model and its bench, trim sweep, switch study, passives and bank measurements, flow report, finger gathering, ngspice runner |
 | `tests/` | Project tests, cases and planted faults |
-| `signoff/` | Sign-off configurations, locked limits, the crossings and the open items |
-| `doc/` | Plan review, design notes, attempt records and plots |
+| `signoff/` | Sign-off configurations, locked limits, the crossings, the model records and the open items |
+| `doc/` | Datasheet, test procedure, plan review, design notes, attempt records, plots and their scripts |
