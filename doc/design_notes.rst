@@ -208,12 +208,18 @@ eighth decision. **Fix.** The clock runs through the end of the run.
 The 3f0 short depends on the tank capacitor
 -------------------------------------------
 
-**Seen.** The passives test reads 10.1 ohm at 3f0 at bcs and 5.5 ohm at wcs,
+**Seen.** The passives test read 10.1 ohm at 3f0 at bcs and 5.5 ohm at wcs,
 against 4.4 ohm allowed. **Cause.** L1 cancels the capacitive L2-C2 branch at
 3f0 only while C2 holds its value. With C2 10% off the tank alone shows 11 to
-25 ohm there, and the balun that now presents 38 - j10 ohm no longer shunts
-it. **Fix.** None yet. The amplifier meets its rows at the corners with these
-passives, and the test case stays in as a listed miss in ``signoff/pending``.
+25 ohm there, and the balun that presents 38 - j10 ohm no longer shunts it.
+The model records put an ideal 3f0 short at +0.45 dB and +1.8 points of
+drain efficiency at ss_hot. **Fix.** A series trap between the drains
+(0.66 nH and 0.74 pF) shorts 3f0 for the odd harmonics and leaves the even
+ones alone. At f0 it is a -j80 ohm capacitor, which a longer balun primary
+(3.08 nH, with 1.70 nH and 1.63 pF on the secondary) absorbs, so that the
+drains still see 38 - j10 ohm. The test now reads 0.5, 1.7 and 1.2 ohm at
+typ, bcs and wcs. The gain was spent on the total power: stage 6's PMOS went
+from 120 to 112 um, which shortens the switch's on-time.
 
 The output stage's own bench drove it harder than the chain does
 ----------------------------------------------------------------

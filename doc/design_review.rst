@@ -203,7 +203,7 @@ probes followed. Those findings are R13 to R24.
 Review of the model, the flow and the output stage
 --------------------------------------------------
 
-R25 to R30 were found in the runs of the model bench, the routed logic and
+R25 to R31 were found in the runs of the model bench and its records, the routed logic and
 the output stage at every corner, and each was worked through with its
 failing case.
 
@@ -267,6 +267,16 @@ failing case.
        check of the VDD_PA current or the output power at the stored code
        rejects the part.
      - Row idle_drain_current (idle bench) and the test procedure.
+   * - R31
+     - With worst-case or best-case capacitors the tank's 3f0 short rose to
+       5.5 and 10.1 ohm, and the model put an ideal short at +0.45 dB and
+       +1.8 points at ss_hot, where row 1 had 0.17 dB of margin.
+     - serious
+     - A differential series trap between the drains shorts 3f0, and the
+       balun's primary absorbs its capacitance at f0. The gain went partly
+       to the total power at tt, through a shorter switch on-time.
+     - The passives test at typ, bcs and wcs, rows pout and power (pa), and
+       ``make model-records``.
 
 Found while the first cut was built
 -----------------------------------

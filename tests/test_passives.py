@@ -43,12 +43,8 @@ def test_open_at_2f0_with_drain_capacitance(passives):
         assert abs(network.with_drain_capacitance(side, 2)) >= 10 * load, side
 
 
-def test_short_at_3f0(passives, request):
-    corner, result = passives
-    if corner in ("bcs", "wcs"):
-        # Listed miss (signoff/pending, passives_3f0_short): the tank alone leaves 11 to 25 ohm
-        # at 3f0 with its capacitor 10% off, and the balun no longer shunts it there.
-        request.applymarker(pytest.mark.xfail(reason="3f0 short lost with the passives at bcs and wcs", strict=False))
+def test_short_at_3f0(passives):
+    _, result = passives
     load = abs(result["dm"][1][0])
     for side in result["dm"][3]:
         assert abs(side) <= 0.3 * load, side
