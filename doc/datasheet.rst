@@ -6,7 +6,8 @@ radio, delivered as a hard macro on IHP SG13G2. It takes a 0 dBm sine clock
 on each side, squares it in an inverter driver, and switches a pair of
 sg13_lv common-source devices under sg13_hv cascodes. Each drain is fed from
 VDD_PA through a three-element class-E/F2,3 tank and drives the 50 ohm load
-through DC blocks and a coupled-inductor balun. A 4-bit capacitor bank on
+through DC blocks and a coupled-inductor balun, with a series trap between
+the drains that shorts the third harmonic. A 4-bit capacitor bank on
 each drain trims the switch's zero-voltage-switching (ZVS) point, and an
 on-macro detector with a successive-approximation search sets the code in
 production test.
@@ -107,9 +108,9 @@ and the network, rerun by ``make attempt-1``, ``attempt-2`` or
 ==========================================  ========================================  ===========================================
 Row                                         This design                               Best figure of the attempts
 ==========================================  ========================================  ===========================================
-Turn-on voltage, at most 15% of VDD_PA      97 to 127% of VDD_PA (pa)                 7% at tt but 24% at ss_hot, at 10.8 dBm and
+Turn-on voltage, at most 15% of VDD_PA      98 to 104% of VDD_PA (pa)                 7% at tt but 24% at ss_hot, at 10.8 dBm and
                                                                                       14% (boosted cascode gate, attempt 3)
-Turn-on voltage, every mismatch sample      102 to 105% at tt (pa, 8 samples)         as above
+Turn-on voltage, every mismatch sample      99 to 102% at tt (pa, 8 samples)          as above
 Decision changes exactly once over codes    0 changes at every corner (trim_sweep)    needs a code near ZVS, which no attempt
                                                                                       reached at useful power
 ==========================================  ========================================  ===========================================
@@ -169,7 +170,7 @@ The plots are drawn by ``make plots`` and ``make model-records``
 
    Output power and drain efficiency against VDD_PA at code 0, from the
    model at each corner (``make model-records``). At 0.95 V and tt the model
-   reads 0.3 dB and 1.7 points above the extracted core (model bench).
+   reads 0.4 dB and 2.1 points above the extracted core (model bench).
 
 .. figure:: trim_sweep.png
 
@@ -189,25 +190,24 @@ the passives, and compares the model with the extracted core at code 0.
 Corner   Output power       Drain efficiency  Efficiency difference  Drain at turn-on  Drain peak
          model / core       model / core                             model / core      model / core
 =======  =================  ================  =====================  ================  =============
-tt       15.59 / 15.29 dBm  39.6 / 37.9%      1.66 points            0.85 / 0.96 V     2.12 / 2.00 V
-ss_cold  14.51 / 13.95 dBm  37.1 / 36.8%      0.30 points            0.76 / 0.87 V     2.00 / 1.81 V
-ss_hot   13.56 / 13.17 dBm  32.4 / 32.4%      0.04 points            0.81 / 0.96 V     1.87 / 1.72 V
-ff_hot   16.03 / 15.88 dBm  38.9 / 36.6%      2.33 points            1.01 / 1.27 V     1.97 / 2.11 V
+tt       15.79 / 15.38 dBm  41.0 / 38.9%      2.11 points            0.85 / 0.93 V     2.33 / 2.18 V
+ss_cold  15.06 / 14.10 dBm  40.7 / 38.7%      1.98 points            0.80 / 0.89 V     2.27 / 1.95 V
+ss_hot   14.11 / 13.29 dBm  35.5 / 34.0%      1.50 points            0.85 / 0.93 V     2.12 / 1.85 V
+ff_hot   16.26 / 16.10 dBm  39.4 / 37.4%      2.06 points            0.93 / 1.03 V     2.34 / 2.29 V
 =======  =================  ================  =====================  ================  =============
 
-The model takes Ron of 2.4 ohm at tt (3.9 ohm at ss_hot) at its conduction
-peak of about 118 mA, and an averaged Cout of 2.0 to 2.3 pF. Its switch
-closes at once, while the real gate rises over 30 to 40 ps, so it reads 0.15
-to 0.56 dB high in power and turns on lower. Row model_agreement compares the
+The model takes Ron of 2.5 ohm at tt (3.7 ohm at ss_hot) at its conduction
+peak of about 125 mA, and an averaged Cout of 2.0 to 2.1 pF. Its switch
+closes at once, while the real gate rises over 30 to 40 ps, so it reads 0.16
+to 0.96 dB high in power and turns on lower. Row model_agreement compares the
 drain efficiency at tt (at most 4 points). The model's own records over
 VDD_PA, the code and an ideal 3f0 short, at each corner
 (``make model-records``), are:
 
 .. include:: model_records.rst
 
-An ideal short at 3f0 would add 1.8 to 2.3 points and about 0.45 dB at the
-slow corners, where the passives' worst-case capacitors detune the tank's
-own short.
+With the trap between the drains, an ideal short at 3f0 adds at most
+0.2 points, so the network's own short holds at every corner.
 
 Layout
 ------
@@ -219,8 +219,8 @@ configuration.
 ==============  =========  ===================  ==============================================
 Cell            Area       Wiring capacitance   Its own row, extracted
 ==============  =========  ===================  ==============================================
-efpa_drv_out    2349 um2   436 fF               Gate edge at most 40 ps: 39.2 ps at ss_hot
-efpa_switch     6233 um2   1762 fF              lv drain peak at most 1.32 V: 1.09 V at ff_hot
+efpa_drv_out    2349 um2   436 fF               Gate edge at most 40 ps: 39.1 ps at ss_hot
+efpa_switch     6233 um2   1762 fF              lv drain peak at most 1.32 V: 1.13 V at ff_hot
 efpa_trim_bank  12562 um2  606 fF               Trim step 20 to 45 fF: 28.1 to 35.3 fF
 ==============  =========  ===================  ==============================================
 

@@ -219,7 +219,8 @@ ones alone. At f0 it is a -j80 ohm capacitor, which a longer balun primary
 (3.08 nH, with 1.70 nH and 1.63 pF on the secondary) absorbs, so that the
 drains still see 38 - j10 ohm. The test now reads 0.5, 1.7 and 1.2 ohm at
 typ, bcs and wcs. The gain was spent on the total power: stage 6's PMOS went
-from 120 to 112 um, which shortens the switch's on-time.
+from 120 to 112 um, which shortens the switch's on-time. The sign-off run
+then gives 128.9 mW at tt and 13.3 dBm and 34.0% at ss_hot.
 
 The output stage's own bench drove it harder than the chain does
 ----------------------------------------------------------------
@@ -243,8 +244,8 @@ width into the PMOS (628 um against 236 um of NMOS). That alone raised the
 gate's high time to 53% of the period and the drain current with it, which
 put 4 mW on the total at tt, so stage 6's PMOS was cut from 148 to 120 um to
 delay the rise of F and bring the switch duty back to 52%. The stage now
-reads 39.2 ps at ss_hot on its extracted layout, and pa gives 129.5 mW at tt
-and 13.2 dBm at ss_hot (``signoff sim`` of pa on this revision).
+reads 39.2 ps at ss_hot on its extracted layout, and pa gave 129.5 mW at tt
+and 13.2 dBm at ss_hot (``signoff sim`` of pa, before the 3f0 trap below).
 
 The divider's current counted as drain charge
 ---------------------------------------------

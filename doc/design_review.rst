@@ -247,7 +247,7 @@ failing case.
        own bench, outside the 50 ± 2% budget of the stage.
      - minor
      - Held. Stage 6 compensates it, so the switch gate in the whole chain
-       is high for 52% of the period at the lv threshold.
+       is high for 51% of the period at the lv threshold at tt.
      - The drv_out bench prints duty_p_pct, and the model bench's core run
        prints core_duty.
    * - R29

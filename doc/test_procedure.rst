@@ -102,10 +102,10 @@ the extracted core:
 Corner      VDD_PA current, trimmed part    VDD_PA current, no RF clock
             at code 0 (model bench, core)   (idle bench)
 ==========  ==============================  ==============================
-tt          93.8 mA                         0.24 mA
-ss_cold     75.0 mA                         0.21 mA
-ss_hot      71.2 mA                         0.20 mA
-ff_hot      105.9 mA                        0.28 mA
+tt          93.4 mA                         0.24 mA
+ss_cold     73.7 mA                         0.21 mA
+ss_hot      69.7 mA                         0.20 mA
+ff_hot      109.0 mA                        0.28 mA
 ==========  ==============================  ==============================
 
 Reject a part whose VDD_PA current lies below half of the trimmed figure at

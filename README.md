@@ -9,8 +9,8 @@ coupled-inductor balun. A 4-bit capacitor bank on each drain trims the
 zero-voltage-switching (ZVS) point. An on-macro detector samples the drain
 just before turn-on, and a successive-approximation search sets the code.
 
-The amplifier delivers 15.3 dBm at 37.9% drain efficiency at the typical
-corner from 129.5 mW in all, and at least 13.2 dBm at every corner, with the
+The amplifier delivers 15.4 dBm at 38.9% drain efficiency at the typical
+corner from 128.9 mW in all, and at least 13.3 dBm at every corner, with the
 driver's last stage, the switch pair and the trim bank simulated from their
 extracted layout. The switch does not reach ZVS. Three recorded attempts (`doc/attempts`) found no
 tuning of this cascode that turns on near zero volts at useful power, so the
@@ -116,33 +116,33 @@ the schematic". The figures of the model bench are marked as the model's.
 
 | Figure | Value | Limit | Run, corner |
 |---|---|---|---|
-| Output power after trim | 15.29 dBm | at least 13 dBm | pa, tt |
-| Output power after trim, slowest corner | 13.17 dBm | at least 13 dBm | pa, ss_hot (13.95 at ss_cold, 15.88 at ff_hot) |
-| Drain efficiency after trim, balun included | 37.9% at tt, 32.4% at ss_hot | at least 30% | pa, every corner |
-| Drain efficiency at code 8, before trim | 37.5% | printed | pa, tt |
-| Power-added efficiency | 35.7% at tt, 29.3% at ss_hot | stretch, 25% | pa |
-| Second harmonic at the load | -70.9 dBc at ss_hot, -36.6 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
-| Turn-on voltage magnitude | 0.96 V (101%) at tt, 127% at ff_hot | at most 15% of VDD_PA | pa; out of reach |
-| Turn-on voltage, mismatch samples | 102 to 105% | at most 15% | pa, 8 samples at tt; out of reach |
-| Cascode drain peak | 2.11 V | at most 3.5 V | pa, ff_hot |
-| sg13_lv drain peak | 1.09 V | at most 1.32 V | pa, ff_hot |
-| Total power, both supplies | 129.5 mW | at most 130 mW | pa, tt |
+| Output power after trim | 15.38 dBm | at least 13 dBm | pa, tt |
+| Output power after trim, slowest corner | 13.29 dBm | at least 13 dBm | pa, ss_hot (14.10 at ss_cold, 16.10 at ff_hot) |
+| Drain efficiency after trim, balun included | 38.9% at tt, 34.0% at ss_hot | at least 30% | pa, every corner |
+| Drain efficiency at code 8, before trim | 38.5% | printed | pa, tt |
+| Power-added efficiency | 36.7% at tt, 30.8% at ss_hot | stretch, 25% | pa |
+| Second harmonic at the load | -70.8 dBc at ss_hot, -37.8 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
+| Turn-on voltage magnitude | 0.94 V (98%) at tt, 104% at ss_hot | at most 15% of VDD_PA | pa; out of reach |
+| Turn-on voltage, mismatch samples | 99 to 102% | at most 15% | pa, 8 samples at tt; out of reach |
+| Cascode drain peak | 2.29 V | at most 3.5 V | pa, ff_hot |
+| sg13_lv drain peak | 1.12 V | at most 1.32 V | pa, ff_hot |
+| Total power, both supplies | 128.9 mW | at most 130 mW | pa, tt |
 | Searched code against the best code of the sweep | 0 codes | at most 1 | trim_sweep, every corner |
 | Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, every corner; out of reach |
-| Model drain efficiency against the extracted core | 1.66 points (0.04 to 2.33 at the other corners) | at most 4 points at tt | model, tt |
-| Model drain efficiency | 39.6% at tt, 32.4% at ss_hot | at least 30% (own row) | model, every corner; the model's |
+| Model drain efficiency against the extracted core | 2.11 points (1.50 to 2.06 at the other corners) | at most 4 points at tt | model, tt |
+| Model drain efficiency | 41.0% at tt, 35.5% at ss_hot | at least 30% (own row) | model, every corner; the model's |
 | VDD_PA current with no RF clock | 0.24 mA at tt, 0.28 mA at ff_hot | at most 1 mA (own row) | idle, every corner |
-| Sides' turn-on voltages at one code, difference | at most 0.54% of VDD_PA | at most 4% | mismatch, 8 samples |
-| Sides' trim steps, difference | at most 4.1% of a step | at most 5% | mismatch, 8 samples |
+| Sides' turn-on voltages at one code, difference | at most 0.49% of VDD_PA | at most 4% | mismatch, 8 samples |
+| Sides' trim steps, difference | at most 4.15% of a step | at most 5% | mismatch, 8 samples |
 | Input stage settling from power-up | 8.75 ns | at most 20 ns | driver, ss_hot |
 | Input stage loop phase margin | 71 deg | at least 60 deg | driver, tt |
-| Switch gate edge, 10 to 90% | 39.2 ps | at most 40 ps | drv_out (efpa_drv_out), ss_hot |
+| Switch gate edge, 10 to 90% | 39.1 ps | at most 40 ps | drv_out (efpa_drv_out), ss_hot |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
 | Trim logic route violations, setup and hold slack | 0, +0.263 ns, +0.106 ns | 0, at least 0, at least 0 | flow, slow and fast with 5% derate |
 
 The search ends at code 0 with TRIM_FAULT at every corner, which is also the
 code with the smallest turn-on voltage, because each added unit of the bank
-raises the turn-on voltage (0.96 V at code 0 and 1.19 V at code 15 at tt).
+raises the turn-on voltage (0.94 V at code 0 and 1.13 V at code 15 at tt).
 
 ![Drain voltage at turn-on against the trim code](doc/trim_sweep.png)
 
@@ -154,8 +154,9 @@ of each miss.
 ## The switch
 
 Each side is 720 um of sg13_lv under 2000 um of sg13_hv, the cascode gate on
-a DC VCAS of 1.8 V, on a tank that opens 0.70 pF at 2f0 and a balun that
-presents 38 - j10 ohm between the drains. The stage is hard-switched.
+a DC VCAS of 1.8 V, on a tank that opens 0.70 pF at 2f0, and a balun with a
+3f0 trap between the drains that together present 38 - j10 ohm between
+them. The stage is hard-switched.
 
 Three attempts at zero-voltage switching are recorded in `doc/attempts`, each
 rerun by a make target outside CI in the switch study (`efpa/stage.py`: the
@@ -197,8 +198,8 @@ cell alone, and `signoff/efpa.toml` simulates the extracted netlists.
 
 | Cell | Size | Row of its own |
 |---|---|---|
-| efpa_drv_out | 2349 um2, 436 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 28.4 ps at tt, 39.2 ps at ss_hot |
-| efpa_switch | 6233 um2, 1762 fF of wiring | lv drain peak at most 1.32 V, pulse-driven: 1.09 V at ff_hot |
+| efpa_drv_out | 2349 um2, 436 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 28.4 ps at tt, 39.1 ps at ss_hot |
+| efpa_switch | 6233 um2, 1762 fF of wiring | lv drain peak at most 1.32 V, pulse-driven: 1.13 V at ff_hot |
 | efpa_trim_bank | 12562 um2, 606 fF of wiring | trim step 20 to 45 fF: 28.1 to 35.3 fF |
 
 Each passes the kit's KLayout DRC and an LVS match and meets its own row at
@@ -240,19 +241,19 @@ extracted core's, the rest the model's.
 
 | Corner | Output power, model / core | Drain efficiency, model / core | Difference | Drain at turn-on, model / core |
 |---|---|---|---|---|
-| tt | 15.59 / 15.29 dBm | 39.6 / 37.9% | 1.66 points | 0.85 / 0.96 V |
-| ss_cold | 14.51 / 13.95 dBm | 37.1 / 36.8% | 0.30 points | 0.76 / 0.87 V |
-| ss_hot | 13.56 / 13.17 dBm | 32.4 / 32.4% | 0.04 points | 0.81 / 0.96 V |
-| ff_hot | 16.03 / 15.88 dBm | 38.9 / 36.6% | 2.33 points | 1.01 / 1.27 V |
+| tt | 15.79 / 15.38 dBm | 41.0 / 38.9% | 2.11 points | 0.85 / 0.93 V |
+| ss_cold | 15.06 / 14.10 dBm | 40.7 / 38.7% | 1.98 points | 0.80 / 0.89 V |
+| ss_hot | 14.11 / 13.29 dBm | 35.5 / 34.0% | 1.50 points | 0.85 / 0.93 V |
+| ff_hot | 16.26 / 16.10 dBm | 39.4 / 37.4% | 2.06 points | 0.93 / 1.03 V |
 
-The model's output power reads 0.15 to 0.56 dB high and its turn-on voltage
+The model's output power reads 0.16 to 0.96 dB high and its turn-on voltage
 low, because its switch closes at once while the gate takes 30 to 40 ps, and
-its drain efficiency agrees within 2.4 points at every corner. Row
+its drain efficiency agrees within 2.2 points at every corner. Row
 model_agreement (at most 4 points at tt) is met. The project's row
 model_efficiency holds the model's efficiency to the 30% of row 2 at every
 corner, and the planted fault `tests/faults/tank_l2_resistance_decade.patch`
 (the tank's L2 with 4.42 ohm in place of 0.442 ohm, a Q of 1) drops it to
-19.4 to 22.6% (the faults check of the same run).
+19.9 to 23.3% (the faults check of the same run).
 
 `make model-records` runs the model over VDD_PA and over the code at each
 corner (`signoff/records/efpa_model_sweep.toml`, outside CI) and draws the
@@ -265,14 +266,16 @@ the corner's VDD_PA over the code:
 
 | Corner | 0.90 V | 0.95 V | 1.00 V | code 0 | code 8 | code 15 | 3f0 shorted |
 |---|---|---|---|---|---|---|---|
-| tt | 15.13 dBm, 39.2% | 15.59 dBm, 39.6% | 16.02 dBm, 39.9% | 15.59 dBm, 39.6% | 15.57 dBm, 39.1% | 15.57 dBm, 38.9% | 15.72 dBm, 40.3% |
-| ss_cold | 14.51 dBm, 37.1% | 14.94 dBm, 37.3% | 15.34 dBm, 37.4% | 14.51 dBm, 37.1% | 14.48 dBm, 36.5% | 14.46 dBm, 36.2% | 14.99 dBm, 39.4% |
-| ss_hot | 13.56 dBm, 32.4% | 13.98 dBm, 32.5% | 14.36 dBm, 32.6% | 13.56 dBm, 32.4% | 13.52 dBm, 31.8% | 13.51 dBm, 31.6% | 14.01 dBm, 34.2% |
-| ff_hot | 15.12 dBm, 38.0% | 15.59 dBm, 38.5% | 16.03 dBm, 38.9% | 16.03 dBm, 38.9% | 16.03 dBm, 38.6% | 16.02 dBm, 38.5% | 16.18 dBm, 39.5% |
+| tt | 15.34 dBm, 40.7% | 15.79 dBm, 41.0% | 16.21 dBm, 41.3% | 15.79 dBm, 41.0% | 15.77 dBm, 40.6% | 15.77 dBm, 40.4% | 15.80 dBm, 41.1% |
+| ss_cold | 15.06 dBm, 40.7% | 15.49 dBm, 40.9% | 15.89 dBm, 41.0% | 15.06 dBm, 40.7% | 15.04 dBm, 40.0% | 15.03 dBm, 39.8% | 15.07 dBm, 40.9% |
+| ss_hot | 14.11 dBm, 35.5% | 14.52 dBm, 35.6% | 14.90 dBm, 35.7% | 14.11 dBm, 35.5% | 14.08 dBm, 34.8% | 14.07 dBm, 34.5% | 14.14 dBm, 35.7% |
+| ff_hot | 15.37 dBm, 38.8% | 15.83 dBm, 39.2% | 16.26 dBm, 39.4% | 16.26 dBm, 39.4% | 16.25 dBm, 39.1% | 16.24 dBm, 39.0% | 16.27 dBm, 39.5% |
 
-The code moves the model's efficiency by less than 1 point, and an ideal
-3f0 short would add about 0.45 dB and 1.8 to 2.3 points at the slow corners,
-where the tank's own short is lost with worst-case capacitors.
+The code moves the model's efficiency by less than 1 point. With the trap
+between the drains the network already shorts 3f0 at every corner, so an
+ideal short there adds at most 0.2 points. Before the trap, the same record
+put an ideal short at +0.45 dB and +1.8 to 2.3 points at the slow corners,
+which is why the trap was added (see the design notes).
 
 ## The trim logic through OpenROAD
 
@@ -316,14 +319,14 @@ ff_hot_wcs). Its last run, on this revision, with the drawn core extracted:
 |---|---|---|---|
 | Input stage settling | at most 20 ns | 10.8 ns | ff_hot_wcs |
 | Input stage phase margin | at least 60 deg | 70.6 deg | ss_cold_high |
-| Output stage gate edge | at most 40 ps | 41.5 ps, missed | ss_hot_bcs |
-| Switch lv drain peak | at most 1.32 V | 1.10 V | ff_hot_wcs |
+| Output stage gate edge | at most 40 ps | 41.1 ps, missed | ss_hot_bcs |
+| Switch lv drain peak | at most 1.32 V | 1.13 V | ff_hot_wcs |
 | Trim step | 20 to 45 fF | 27.7 to 35.4 fF | every crossing |
-| Balun 2f0 balance | at most 1% | 7e-10 % | every crossing |
+| Balun 2f0 balance | at most 1% | 8e-9 % | every crossing |
 | Detector decision point at the drain | 80 mV within 40 mV | 88.7 mV (+8.7) | ss_cold_high |
 
-Only the output stage's edge misses there, by 1.5 ps at ss_hot_bcs, where it
-meets its row at ss_hot with the worst-case passives (39.2 ps). It is listed
+Only the output stage's edge misses there, by 1.1 ps at ss_hot_bcs, where it
+meets its row at ss_hot with the worst-case passives (39.1 ps). It is listed
 in `signoff/pending`. The whole amplifier (pa), the trim sweep and the model
 bench were not run at the crossings.
 
@@ -337,11 +340,10 @@ model bench runs its stack, network and core (13.4 ns) side by side, about
 mismatch 12 ns and two .ac points, and the analog configurations' benches 6
 to 10 ns. The flow takes about 70 s on two threads.
 
-The last `.ci/run` on a clean clone took 1,418 s (24 minutes) of wall time
+The last `.ci/run` on a clean clone took 1,362 s (23 minutes) of wall time
 on 8 cores, within the 30 minutes that CI aims at. It ran on the design of
-this revision, before its documents and plots were written and before
-`make pa` and `make signoff` were given the extraction as a prerequisite.
-Neither change touches what CI runs.
+this revision, before the documents and plots were brought up to date, which
+touches nothing that CI runs.
 
 ## Files
 
