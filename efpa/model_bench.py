@@ -5,7 +5,6 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -111,11 +110,9 @@ def network_deck(header, netlist):
 
 def core_deck(header, netlist):
     """The extracted core in the amplifier's fixture at one forced code, no trim logic."""
-    fixture = (ROOT / "benches" / "efpa_pa_fixture.inc").read_text()
-    fixture = fixture.replace(".include efpa_bias.inc", f".include {ROOT / 'benches' / 'efpa_bias.inc'}")
     kept = []
     skip = False
-    for line in fixture.split("\n"):
+    for line in ngspice.pa_fixture().split("\n"):
         if line.startswith("xlogic"):
             skip = True
             continue
@@ -368,10 +365,7 @@ def sweep(folder, header, netlist, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_bench"))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        sys.exit("model: run it as a signoff command bench, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    folder, header, netlist = ngspice.command_bench("model", ROOT / "build" / "model_bench")
     vdd = float(os.environ["SIGNOFF_VDD"])
     mode = sys.argv[1] if len(sys.argv) > 1 else "bench"
     if mode not in ("bench", "sweep"):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -93,6 +94,20 @@ def printed(text):
                 raise ValueError(f"unreadable line {line!r}")
             found[name.strip()] = float(value)
     return found
+
+
+def command_bench(name, default_folder):
+    """Run folder, header and netlist of a signoff command bench; exits when run outside one."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        sys.exit(f"{name}: run it as a signoff command bench, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    return Path(os.environ.get("SIGNOFF_DIR", default_folder)), header, netlist
+
+
+def pa_fixture():
+    """The amplifier's fixture, with its include of the design biases made absolute."""
+    bias = ROOT / "benches" / "efpa_bias.inc"
+    return (ROOT / "benches" / "efpa_pa_fixture.inc").read_text().replace(".include efpa_bias.inc", f".include {bias}")
 
 
 def logic_wrapper(folder):

@@ -106,8 +106,7 @@ def deck(header, netlist, folder, codes=None):
         f".include {ROOT / 'spice' / 'passives' / 'efpa_tank.sp'}",
         f".include {ROOT / 'spice' / 'passives' / 'efpa_balun.sp'}",
         wrapper,
-        (ROOT / "benches" / "efpa_pa_fixture.inc").read_text().replace(
-            ".include efpa_bias.inc", f".include {ROOT / 'benches' / 'efpa_bias.inc'}"),
+        ngspice.pa_fixture(),
         "* detector strobe from the logic or the tester",
         "xor strobe_det sar_strobe tester_strobe vdd_drv 0 sg13g2_or2_1",
         "rtp tp_src tester_strobe 100",
@@ -169,10 +168,7 @@ def figures(values, vdrv):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim_sweep"))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        sys.exit("trim_sweep: run it as a signoff command bench, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    folder, header, netlist = ngspice.command_bench("trim_sweep", ROOT / "build" / "trim_sweep")
     if not ngspice.COMPILED_LOGIC.is_file():
         sys.exit(f"trim_sweep: {ngspice.COMPILED_LOGIC} is missing; run make logic")
     runs = {f"part{index}": codes for index, codes in enumerate(parts())} | {"search": None}

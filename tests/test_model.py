@@ -15,20 +15,22 @@ COUT = 0.7e-12
 R_LOAD = 0.1836 / (OMEGA * COUT)   # class-E load for COUT at F0
 
 
-@pytest.fixture(scope="module")
-def class_e():
-    found = model.tune(model.SHAPES["class E"])
-    print(f"\nclass E: x {found.x:.4f}, c {found.c:.4f}, "
+def tuned(name):
+    """The switching point of one tuning shape, printed as it is found."""
+    found = model.tune(model.SHAPES[name])
+    print(f"\n{name}: x {found.x:.4f}, c {found.c:.4f}, "
           + ", ".join(f"{key} {value:.4f}" for key, value in found.merit.items()))
     return found
+
+
+@pytest.fixture(scope="module")
+def class_e():
+    return tuned("class E")
 
 
 @pytest.fixture(scope="module")
 def ef23():
-    found = model.tune(model.SHAPES["E/F2,3"])
-    print(f"\nE/F2,3: x {found.x:.4f}, c {found.c:.4f}, "
-          + ", ".join(f"{key} {value:.4f}" for key, value in found.merit.items()))
-    return found
+    return tuned("E/F2,3")
 
 
 def class_e_network(x=1.1525):
