@@ -41,7 +41,7 @@ def _includes(header, netlist, *paths):
 def stack_deck(header, netlist, code=CODE):
     """The stack on (drain swept at DC) and off (drains ramped, core held by EN low at one code)."""
     lines = [
-        "efpa model bench: switch stack on and off",
+        f"efpa model bench: switch stack on and off, {RAMP_STOP_NS:g} ns simulated",
         *_includes(header, netlist, "spice/efpa_driver.sp", "spice/efpa_core.sp", "benches/efpa_bias.inc"),
         "vpa vdd_pa 0 {vdd}",
         "vdr vdd_drv 0 {vdrv}",

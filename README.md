@@ -335,7 +335,7 @@ bench were not run at the crossings.
 pa runs 71 ns of simulated time, 7.5 s of CPU per simulated ns at tt with
 the extracted core. trim_sweep runs four parts of four codes (44 ns each)
 and a search run (58 ns) side by side, about 1,700 s of CPU a corner. The
-model bench runs its stack, network and core (13.4 ns) side by side, about
+model bench runs its stack (an 11 ns ramp), network and core (13.4 ns) side by side, about
 90 s of CPU a corner, the idle bench 12 ns, driver 30 ns and an .ac sweep,
 mismatch 12 ns and two .ac points, and the analog configurations' benches 6
 to 10 ns. The flow takes about 70 s on two threads.
