@@ -10,7 +10,7 @@ efpa idle bench: no RF clock with EN high at code 0, 12 ns simulated
 vpa vdd_pa 0 {vdd}
 vdr vdd_drv 0 {vdrv}
 vcs vcas_src 0 {vcas}
-rcs vcas_src vcas 5
+rcs vcas_src vcas {rvcas}
 vts vth_src 0 {vth}
 rts vth_src vth 100
 
@@ -19,6 +19,8 @@ rrp rfin_p 0 50
 rrn rfin_n 0 50
 
 * enabled at code 0, detector idle
+vrs rs_src 0 pwl(0 0 1n 0 1.05n {vdrv})
+rrs rs_src rst_n 100
 ven en_src 0 {vdrv}
 ren en_src en 100
 rc3 code3 0 100
@@ -27,7 +29,7 @@ rc1 code1 0 100
 rc0 code0 0 100
 rsb strobe 0 100
 
-xdut rfin_p rfin_n en code3 code2 code1 code0 vcas vth strobe comp rf_ok drain_p drain_n vdd_pa vdd_drv 0 efpa_core
+xdut rfin_p rfin_n en rst_n code3 code2 code1 code0 vcas vth strobe comp rf_ok drain_p drain_n vdd_pa vdd_drv 0 efpa_core
 xtp vdd_pa drain_p efpa_tank
 xtn vdd_pa drain_n efpa_tank
 xbal drain_p drain_n out 0 efpa_balun

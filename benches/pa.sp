@@ -28,7 +28,7 @@ bc2 oc2 0 v=v(out)*cos(4*pi*f0*time)
 bs2 os2 0 v=v(out)*sin(4*pi*f0*time)
 
 .tran 1p 71n 0 1p
-.save v(out) v(drain_p) v(drain_n) v(xdut.gate_p) v(xdut.gate_n) v(vt) v(xdut.xsw.mid_p) v(xdut.xsw.mid_n) v(code3) v(code2) v(code1) v(code0) v(trim_done) v(trim_fault) v(xdut.xdet.hold) v(xdut.xdet.tap) i(vpa) i(vdr) v(oc1) v(os1) v(oc2) v(os2) v(vdd_pa)
+.save v(out) v(drain_p) v(drain_n) v(xdut.gate_p) v(xdut.gate_n) v(vt) v(xdut.xsw.mid_p) v(xdut.xsw.mid_n) v(code3) v(code2) v(code1) v(code0) v(trim_done) v(trim_fault) v(xdut.xdet.hold) v(xdut.xdet.tap) i(vpa) i(vdr) v(oc1) v(os1) v(oc2) v(os2) v(vdd_pa) v(vcas)
 
 * window at code 8, before the search
 .meas tran ic1u integ v(oc1) from=16.6667n to=20.0000n
@@ -65,11 +65,33 @@ bs2 os2 0 v=v(out)*sin(4*pi*f0*time)
 .meas tran onn8 find v(drain_n) when v(xdut.gate_n)=v(vt) rise=8 td=67.4667n
 .meas tran tapv avg v(xdut.xdet.hold) from=67.4667n to=70.8000n
 
+* switch gate edges through the driver, 10 to 90%, trimmed window
+* The second crossing after the window opens is used, and the 90% crossing of the
+* same edge is taken one later when the window opened inside an edge.
+.meas tran grp10 when v(xdut.gate_p)='0.1*vdrv' rise=2 td=67.4667n
+.meas tran grp90a when v(xdut.gate_p)='0.9*vdrv' rise=2 td=67.4667n
+.meas tran grp90b when v(xdut.gate_p)='0.9*vdrv' rise=3 td=67.4667n
+.meas tran gfp90 when v(xdut.gate_p)='0.9*vdrv' fall=2 td=67.4667n
+.meas tran gfp10a when v(xdut.gate_p)='0.1*vdrv' fall=2 td=67.4667n
+.meas tran gfp10b when v(xdut.gate_p)='0.1*vdrv' fall=3 td=67.4667n
+.meas tran grn10 when v(xdut.gate_n)='0.1*vdrv' rise=2 td=67.4667n
+.meas tran grn90a when v(xdut.gate_n)='0.9*vdrv' rise=2 td=67.4667n
+.meas tran grn90b when v(xdut.gate_n)='0.9*vdrv' rise=3 td=67.4667n
+.meas tran gfn90 when v(xdut.gate_n)='0.9*vdrv' fall=2 td=67.4667n
+.meas tran gfn10a when v(xdut.gate_n)='0.1*vdrv' fall=2 td=67.4667n
+.meas tran gfn10b when v(xdut.gate_n)='0.1*vdrv' fall=3 td=67.4667n
+.meas tran gate_rise_p_ps param='1e12*((grp90a > grp10) ? grp90a - grp10 : grp90b - grp10)'
+.meas tran gate_fall_p_ps param='1e12*((gfp10a > gfp90) ? gfp10a - gfp90 : gfp10b - gfp90)'
+.meas tran gate_rise_n_ps param='1e12*((grn90a > grn10) ? grn90a - grn10 : grn90b - grn10)'
+.meas tran gate_fall_n_ps param='1e12*((gfn10a > gfn90) ? gfn10a - gfn90 : gfn10b - gfn90)'
+
 * peaks in the trimmed window
 .meas tran dpk_p max v(drain_p) from=67.4667n to=70.8000n
 .meas tran dpk_n max v(drain_n) from=67.4667n to=70.8000n
 .meas tran mpk_p max v(xdut.xsw.mid_p) from=67.4667n to=70.8000n
 .meas tran mpk_n max v(xdut.xsw.mid_n) from=67.4667n to=70.8000n
+.meas tran vcas_max max v(vcas) from=67.4667n to=70.8000n
+.meas tran vcas_min min v(vcas) from=67.4667n to=70.8000n
 
 * code and flags after the search
 .meas tran c0 find v(code0) at=70.8000n
@@ -83,13 +105,18 @@ bs2 os2 0 v=v(out)*sin(4*pi*f0*time)
 .meas tran pout_dbm param='10*log10(poutt*1000)'
 .meas tran eff_pct param='100*poutt/pdct'
 .meas tran eff_untrimmed_pct param='100*poutu/pdcu'
-.meas tran pae_pct param='100*(poutt-0.002)/pdct'
+* power-added efficiency over both supplies, 0 dBm available on each input
+.meas tran pae_pct param='100*(poutt-0.002)/(pdct-idrt*vdrv)'
+.meas tran ipa_ma param='-1000*ipat'
+.meas tran idrv_ma param='-1000*idrt'
+.meas tran gate_edge_ps param='max(max(gate_rise_p_ps,gate_fall_p_ps),max(gate_rise_n_ps,gate_fall_n_ps))'
 .meas tran h2_dbc param='10*log10((ic2t^2+is2t^2)/(ic1t^2+is1t^2))'
 .meas tran von_pct param='100*max(abs(onp1),max(abs(onp2),max(abs(onp3),max(abs(onp4),max(abs(onp5),max(abs(onp6),max(abs(onp7),max(abs(onp8),max(abs(onn1),max(abs(onn2),max(abs(onn3),max(abs(onn4),max(abs(onn5),max(abs(onn6),max(abs(onn7),abs(onn8))))))))))))))))/vdd'
 .meas tran von_mean_v param='(onp1+onp2+onp3+onp4+onp5+onp6+onp7+onp8+onn1+onn2+onn3+onn4+onn5+onn6+onn7+onn8)/16'
 .meas tran hold_tap_v param='tapv'
 .meas tran vdrain_peak_v param='max(dpk_p,dpk_n)'
 .meas tran vlv_peak_v param='max(mpk_p,mpk_n)'
+.meas tran vcas_swing_mv param='1000*(vcas_max-vcas_min)'
 .meas tran ptotal_mw param='1000*(pdct-idrt*vdrv)'
 .meas tran code param='8*(c3>vdrv/2)+4*(c2>vdrv/2)+2*(c1>vdrv/2)+(c0>vdrv/2)'
 .meas tran trim_done_flag param='done>vdrv/2'

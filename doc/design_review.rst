@@ -203,7 +203,7 @@ probes followed. Those findings are R13 to R24.
 Review of the model, the flow and the output stage
 --------------------------------------------------
 
-R25 to R31 were found in the runs of the model bench and its records, the routed logic and
+M1 to M7 were found in the runs of the model bench and its records, the routed logic and
 the output stage at every corner, and each was worked through with its
 failing case.
 
@@ -216,7 +216,7 @@ failing case.
      - Severity
      - Fix
      - Covered by
-   * - R25
+   * - M1
      - The first charge table of the stack read 2.3 to 2.8 pF above 1.2 V,
        rising with voltage, because the detector's 8 kohm divider on DRAIN_P
        draws V/8k during the ramp.
@@ -226,14 +226,14 @@ failing case.
        1.6 pF above 1.2 V and 6.6 pF below 1 V.
      - ``tests/test_model_bench.py`` (a known capacitance beside a known
        conductance).
-   * - R26
+   * - M2
      - At the adopted point the plain iteration of the averaged Cout does
        not settle, because the turn-on voltage moves faster with Cout than
        the averaged swing does.
      - minor
      - The model brackets the fixed point and narrows it by regula falsi.
      - ``tests/test_model.py`` and the model bench at every corner.
-   * - R27
+   * - M3
      - The output stage's rise missed its 40 ps budget at ss_hot (45.9 ps)
        and ss_cold, traded for the total power.
      - serious
@@ -242,7 +242,7 @@ failing case.
        stage 6's PMOS was cut to bring the duty back.
      - Row gate_edge (configuration efpa_drv_out), row power (pa, tt) and
        rows function and pout (pa, ss_hot).
-   * - R28
+   * - M4
      - With the skewed stage, the output stage alone gives a 53% duty in its
        own bench, outside the 50 ± 2% budget of the stage.
      - minor
@@ -250,7 +250,7 @@ failing case.
        is high for 51% of the period at the lv threshold at tt.
      - The drv_out bench prints duty_p_pct, and the model bench's core run
        prints core_duty.
-   * - R29
+   * - M5
      - The routed logic takes COMP half a TRIM_CLK cycle after STROBE rises.
        With the 1 ns that the detector test allows for the decision, setup
        misses by 0.26 ns at 200 MHz, and at 0.6 ns a 20 mV overdrive at
@@ -260,14 +260,14 @@ failing case.
        it at 200 MHz, where every code gives a large overdrive.
      - Rows flow_setup and flow_hold (flow, slow and fast corners, 5%
        derate) and the detector test's 1 ns check.
-   * - R30
+   * - M6
      - A stored code hides a dead clock or detector path from the flags.
      - serious
      - With no RF clock the driver holds both switches off, so the tester's
        check of the VDD_PA current or the output power at the stored code
        rejects the part.
      - Row idle_drain_current (idle bench) and the test procedure.
-   * - R31
+   * - M7
      - With worst-case or best-case capacitors the tank's 3f0 short rose to
        5.5 and 10.1 ohm, and the model put an ideal short at +0.45 dB and
        +1.8 points at ss_hot, where row 1 had 0.17 dB of margin.

@@ -13,6 +13,15 @@ xpa out a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpb out b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends efpa_detector_nand2
 
+.subckt efpa_detector_nand3 a b c out vdd vss
+xna out a mid1 vss sg13_lv_nmos w=0.9u l=0.13u
+xnb mid1 b mid2 vss sg13_lv_nmos w=0.9u l=0.13u
+xnc mid2 c vss vss sg13_lv_nmos w=0.9u l=0.13u
+xpa out a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb out b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpc out c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends efpa_detector_nand3
+
 * compensated 1:4 divider
 * Both ratios come from unit counts: 3 to 1 in the 2k rppd units and 3 to 9 in the
 * 22.3 fF cmim units. The tap side counts C2 (7 units), the trim, the sample capacitor
@@ -38,7 +47,7 @@ xr2 tap vss vss rppd w=1u l=7.5u
 xwt tap vss cparasitic c=3f
 .ends efpa_detector_divider
 
-.subckt efpa_detector DRAIN_P DRAIN_N PRE_P PRE_N VTH STROBE COMP VDD_DRV VSS
+.subckt efpa_detector DRAIN_P DRAIN_N PRE_P PRE_N VTH STROBE COMP RST_N VDD_DRV VSS
 
 * dividers
 xdivp DRAIN_P tap VSS efpa_detector_divider
@@ -126,15 +135,10 @@ xm6 o2 o1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xmr1 o1 fire_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmr2 o2 fire_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* SR latch, set when the hold is above the threshold
+* SR latch, set when the hold is above the threshold, cleared with COMP low by RST_N
 xo1 o1 o1b VDD_DRV VSS efpa_detector_inv
 xo2 o2 o2b VDD_DRV VSS efpa_detector_inv
 xq o2b qb q VDD_DRV VSS efpa_detector_nand2
-xqb o1b q qb VDD_DRV VSS efpa_detector_nand2
+xqb o1b q RST_N qb VDD_DRV VSS efpa_detector_nand3
 xout qb COMP VDD_DRV VSS efpa_detector_inv wn=1u wp=2u
-
-* Start the latch with COMP low. A symmetric latch otherwise settles at mid-rail in the
-* operating point. The comparator starts in reset as long as STROBE starts low.
-.ic v(q)=0
-.nodeset v(q)=0
 .ends efpa_detector

@@ -32,7 +32,11 @@ vstrobe strobe_src 0 pwl(0 0 7.475n 0 7.525n {vdrv} 9.975n {vdrv} 10.025n 0
 + 47.475n 0 47.525n {vdrv} 49.975n {vdrv} 50.025n 0)
 rstrobe strobe_src STROBE 100
 
-xdet DRAIN_P DRAIN_N PRE_P PRE_N VTH STROBE COMP vdd_bench 0 efpa_detector
+* reset at power-up, so the latch starts with COMP low
+vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdrv})
+rrst rst_src RST_N 100
+
+xdet DRAIN_P DRAIN_N PRE_P PRE_N VTH STROBE COMP RST_N vdd_bench 0 efpa_detector
 
 .csparam vth = {vth}
 .csparam vtlv = {vtlv}

@@ -1,11 +1,12 @@
 * Detector sampler timing against the switch gate threshold
 
 * detector with quiet inputs
-xdet DRAIN_P DRAIN_N PRE_P PRE_N VTH STROBE COMP vdd_bench 0 efpa_detector
+xdet DRAIN_P DRAIN_N PRE_P PRE_N VTH STROBE COMP RST_N vdd_bench 0 efpa_detector
 vdrain_p DRAIN_P 0 0.1
 vdrain_n DRAIN_N 0 0.1
 vvth VTH 0 0.02
 vstrobe STROBE 0 0
+vrst RST_N 0 0
 
 * threshold devices: the switch's lv transistor and the sampler
 vgate_lv gate_lv 0 0
