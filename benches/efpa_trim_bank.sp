@@ -58,8 +58,9 @@ let y15 = -{$code15}.vdp#branch/{$code15}.drain_p
 let c_code0_ff = imag(y0)/w0*1e15
 let c_code15_ff = imag(y15)/w0*1e15
 let lsb_ff = (imag(y1) - imag(y0))/w0*1e15
+let q_code0 = imag(y0)/real(y0)
 let q_code15 = imag(y15)/real(y15)
-print c_code0_ff c_code15_ff lsb_ff q_code15
+print c_code0_ff c_code15_ff lsb_ff q_code0 q_code15
 .endc
 
 .end

@@ -8,14 +8,16 @@ UNIT_L = "5u"
 SWITCH_W = "24u"
 SWITCH_L = "0.45u"
 SWITCH_NG = "4"
-BIAS_W = "0.5u"
-BIAS_L = "38u"
+BIAS_W = 0.5
+BIAS_L = "20u"
 SHIFT_INV_P_W = "2u"
 SHIFT_INV_N_W = "1u"
 SHIFT_INV_L = "0.13u"
-SHIFT_PULL_W = "4u"
+SHIFT_PULL_W = "8u"
 SHIFT_LOAD_W = "1u"
-SHIFT_OUT_N_W = "6u"
+SHIFT_BUF_N_W = "3u"
+SHIFT_BUF_P_W = "6u"
+SHIFT_OUT_N_W = "12u"
 SHIFT_OUT_P_W = "12u"
 SHIFT_HV_L = "0.45u"
 TAP = "1u"
@@ -284,6 +286,8 @@ inv_p = Mos("pmos", SHIFT_INV_P_W, SHIFT_INV_L)
 inv_n = Mos("nmos", SHIFT_INV_N_W, SHIFT_INV_L)
 pull = Mos("nmosHV", SHIFT_PULL_W, SHIFT_HV_L)
 load = Mos("pmosHV", SHIFT_LOAD_W, SHIFT_HV_L)
+buf_n = Mos("nmosHV", SHIFT_BUF_N_W, SHIFT_HV_L)
+buf_p = Mos("pmosHV", SHIFT_BUF_P_W, SHIFT_HV_L)
 out_n = Mos("nmosHV", SHIFT_OUT_N_W, SHIFT_HV_L)
 out_p = Mos("pmosHV", SHIFT_OUT_P_W, SHIFT_HV_L)
 ntap = pcell("ntap1", w=TAP, l=TAP)
@@ -298,16 +302,18 @@ SLICE = [
     ("ptap", 0.8, ["VSS"], None),
     (pull, 1.0, ["VSS", "a"], "IN"),
     (pull, 0.87, ["VSS", "b"], "inb"),
-    (out_n, 0.87, ["VSS", "OUT"], "a"),
+    (buf_n, 0.87, ["VSS", "bb"], "b"),
+    (out_n, 0.87, ["VSS", "OUT"], "bb"),
     ("ntap", 1.27, ["VCAS"], None),
     (load, 1.0, ["VCAS", "a"], "b"),
     (load, 0.87, ["VCAS", "b"], "a"),
-    (out_p, 0.87, ["VCAS", "OUT"], "a"),
+    (buf_p, 0.87, ["VCAS", "bb"], "b"),
+    (out_p, 0.87, ["VCAS", "OUT"], "bb"),
 ]
-UPPER = ["inb", "a", "b", "OUT", "VDD_DRV", "VCAS", "VSS"]
-LOWER = ["IN", "inb", "a", "b"]
-JOINS = ["inb", "a", "b"]
-slice_pitch = 24.5
+UPPER = ["inb", "a", "b", "bb", "OUT", "VDD_DRV", "VCAS", "VSS"]
+LOWER = ["IN", "inb", "a", "b", "bb"]
+JOINS = ["inb", "a", "b", "bb"]
+LOCAL = ["inb", "a", "b", "bb", "OUT"]
 tallest = max(device.height for device, *_ in SLICE if isinstance(device, Mos))
 track_pitch = 0.8
 device_y = gate_y(3) - 0.3 - 0.7 - (len(UPPER) - 1) * track_pitch - 1.0 - tallest
@@ -327,28 +333,36 @@ for device, gap, nets, gate in SLICE:
     x += gap
     positions.append(x)
     x += tap if isinstance(device, str) else device.width
-cas_tap = positions[7]
-thick_left, thick_right = positions[4] - 0.35, positions[-1] + out_p.width + 0.62
+
+# Name the slots that the joins and wells are drawn between
+slot = {name: index for index, name in enumerate(
+    ["vdd_tap", "inv_p", "inv_n", "vss_tap", "pull_a", "pull_b", "buf_n", "out_n", "cas_tap", "load_a", "load_b", "buf_p", "out_p"])}
+cas_tap = positions[slot["cas_tap"]]
+thick_left, thick_right = positions[slot["pull_a"]] - 0.35, positions[-1] + out_p.width + 0.62
 slice_width = thick_right + 0.4
+slice_pitch = slice_width + 1.0
 rows_left = -(3 * slice_pitch + slice_width) / 2 + 0.4
 join_offsets = {
-    "inb": (positions[3] + tap + positions[4]) / 2,
-    "a": (positions[6] + out_n.width + positions[7]) / 2,
-    "b": (positions[7] + tap + positions[8]) / 2,
+    "inb": (positions[slot["vss_tap"]] + tap + positions[slot["pull_a"]]) / 2,
+    "a": (positions[slot["out_n"]] + out_n.width + positions[slot["cas_tap"]]) / 2,
+    "b": (positions[slot["cas_tap"]] + tap + positions[slot["load_a"]]) / 2,
+    "bb": (positions[slot["pull_b"]] + pull.width + positions[slot["buf_n"]]) / 2,
 }
-output_offset = (positions[9] + load.width + positions[10]) / 2
-input_offset = (positions[1] + inv_p.width + positions[2]) / 2
+output_offset = (positions[slot["buf_p"]] + buf_p.width + positions[slot["out_p"]]) / 2
+input_offset = (positions[slot["inv_p"]] + inv_p.width + positions[slot["inv_n"]]) / 2
 rows_right = rows_left + 3 * slice_pitch + slice_width - 0.4
-bias = pcell("rppd", w=BIAS_W, l=BIAS_L, b="0")
-ends = sorted(boxes(bias, "Metal1"), key=lambda box: box.bottom)
-bias_y = bus_top + 0.4 - ends[-1].top
+
+# Scale each bit's bias resistor in width with its unit count
+biases = {bit: pcell("rppd", w=f"{BIAS_W * (1 << bit):g}u", l=BIAS_L, b="0") for bit in range(4)}
+ends = {bit: sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom) for bit, cell in biases.items()}
+bias_y = bus_top + 0.4 - ends[0][-1].top
 bias_x0 = max(rows_right + 1.5, row_end + 4.0)
-pa_y = min(lower_y(LOWER[-1]) - 1.2, bias_y + ends[0].bottom - 1.0)
+pa_y = min(lower_y(LOWER[-1]) - 1.2, bias_y + ends[0][0].bottom - 1.0)
 outputs = []
 
 for number, bit in enumerate(SLICE_BITS):
     origin = rows_left + number * slice_pitch
-    spans = {net: [] for net in UPPER[:4] + ["lower " + net for net in LOWER]}
+    spans = {net: [] for net in LOCAL + ["lower " + net for net in LOWER]}
     for (device, gap, nets, gate), x in zip(SLICE, positions):
         x += origin
         if isinstance(device, str):
@@ -401,7 +415,7 @@ for number, bit in enumerate(SLICE_BITS):
         rect("Metal2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 
     # Draw wells and thick oxide
-    rect("NWell", origin - 0.4, device_y - 0.4, origin + positions[1] + inv_p.width + 0.31, device_y + max(inv_p.height, tap) + 0.4)
+    rect("NWell", origin - 0.4, device_y - 0.4, origin + positions[slot["inv_p"]] + inv_p.width + 0.31, device_y + max(inv_p.height, tap) + 0.4)
     rect("NWell", origin + cas_tap - 0.62, device_y - 0.62, origin + thick_right, device_y + tallest + 0.62)
     rect("ThickGateOx", origin + thick_left, device_y - 0.9, origin + thick_right, device_y + tallest + 0.62)
 
@@ -421,23 +435,27 @@ for bit in range(4):
 
 # Place the bias resistors at both ends
 for side, prefix in ((-1, "botp"), (1, "botn")):
-    for index, bit in enumerate(bus_order):
-        x = bias_x0 + index * 2.0
-        place(bias, x, bias_y, side)
-        top_x, top_y = x + ends[-1].center().x, bias_y + ends[-1].center().y
-        bottom_y = bias_y + ends[0].center().y
-        via("Via1", top_x, top_y, side=side)
-        rect("Metal2", top_x - 0.145, min(top_y, bus_y(bit)) - 0.145, top_x + 0.145, max(top_y, bus_y(bit)) + 0.145, side)
-        via("Via2", top_x, bus_y(bit), side=side)
-        via("Via1", top_x, bottom_y, side=side)
-        rect("Metal2", top_x - 0.145, pa_y, top_x + 0.145, bottom_y + 0.145, side)
+    x = bias_x0
+    for bit in bus_order:
+        cell = biases[bit]
+        place(cell, x, bias_y, side)
+        top_x, top_y = x + ends[bit][-1].center().x, bias_y + ends[bit][-1].center().y
+        bottom_y = bias_y + ends[bit][0].center().y
+        across = 1 << bit
+        half = (across * 0.19 + (across - 1) * 0.22) / 2 + 0.05
+        via("Via1", top_x, top_y, across=across, side=side)
+        rect("Metal2", top_x - half, min(top_y, bus_y(bit)) - 0.145, top_x + half, max(top_y, bus_y(bit)) + 0.145, side)
+        via("Via2", top_x, bus_y(bit), across=across, side=side)
+        via("Via1", top_x, bottom_y, across=across, side=side)
+        rect("Metal2", top_x - half, pa_y, top_x + half, bottom_y + 0.145, side)
+        x += cell.dbbox().width() + 1.0
 
         # Run the bottom-plate bus from the axis to the resistor
         rect("Metal3", 0.8, bus_y(bit) - 0.4, top_x + 0.4, bus_y(bit) + 0.4, side)
         label("Metal3", f"{prefix}{bit}", column_x(0), bus_y(bit), side)
 
-rect("Metal2", -(bias_x0 + 7.0), pa_y - 0.4, bias_x0 + 7.0, pa_y + 0.4)
-print(f"efpa_trim_bank: {2 * len(bus_order)} bias resistors of {BIAS_W} by {BIAS_L}")
+rect("Metal2", -(x + 1.0), pa_y - 0.4, x + 1.0, pa_y + 0.4)
+print(f"efpa_trim_bank: {2 * len(bus_order)} bias resistors of {BIAS_L} scaled from {BIAS_W}u wide a unit")
 label("Metal2", "VDD_PA", 0, pa_y)
 
 # Tie the ring and the shifter ground to the switch row's VSS rail

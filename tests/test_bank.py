@@ -1,5 +1,8 @@
-"""Trim bank: on and off capacitance of each unit."""
+"""Trim bank: on and off capacitance of each unit, and the plate settling measurement."""
 
+import math
+
+import numpy as np
 import pytest
 
 from efpa import bank
@@ -30,8 +33,15 @@ def test_off_units_keep_under_a_quarter(steps):
 
 def test_on_units_keep_their_q(steps):
     corner, found = steps
-    # Code 0 holds every unit off, so its loss is the bias resistors', not the switches'
-    assert all(q >= 8 for code, (_, q) in found.items() if code), (corner, found)
+    # Code 15 holds every plate at VSS, so only the switches lose
+    assert found[15][1] >= 8, (corner, found[15])
+
+
+def test_off_units_load_the_drain_lightly(steps):
+    corner, found = steps
+    # Code 0 loses only in the bias resistors. At 900 ohm a 0.95 V fundamental loses 0.5 mW a side.
+    capacitance, quality = found[0]
+    assert quality / (2 * math.pi * bank.F0 * capacitance) >= 900, (corner, found[0])
 
 
 def test_admittance_reads_a_known_current():
@@ -50,3 +60,71 @@ def test_admittance_rejects_garbled_output():
         bank.capacitance(complex(1e-3, -1e-3))
     with pytest.raises(ValueError):
         bank.deck("tt", 16)
+
+
+def write_plates(path, time, plates, supply, current):
+    """Write the settle run's columns as wrdata does, a time column before each vector."""
+    vectors = [plates[name] for name in bank.PLATES] + [supply, current]
+    np.savetxt(path, np.column_stack([part for vector in vectors for part in (time, vector)]))
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 10e-9, 10001)
+    tau, start = 0.5e-9, 1e-9
+    volts = np.where(time < start, 0.0, 0.9 * (1 - np.exp(-(time - start) / tau)))
+    found = bank.settle_time(time, volts, start, 10e-9, 0.9, 0.02 * 0.9)
+    assert found == pytest.approx(tau * math.log(50), abs=2e-12)
+
+    # A falling edge to zero reads the same
+    assert bank.settle_time(time, 0.9 - volts, start, 10e-9, 0.0, 0.02 * 0.9) == pytest.approx(found, abs=2e-12)
+
+
+def test_settle_time_takes_the_last_exit_from_the_band():
+    time = np.linspace(0, 4e-9, 4001)
+    volts = np.full_like(time, 0.9)
+    volts[(time > 2e-9) & (time < 2.5e-9)] = 0.5
+    assert bank.settle_time(time, volts, 1e-9, 4e-9, 0.9, 0.018) == pytest.approx(1.5e-9, abs=2e-12)
+
+
+def test_settle_time_fails_when_the_plate_never_arrives():
+    time = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError, match="still"):
+        bank.settle_time(time, 0.5 * np.ones_like(time), 1e-9, 4e-9, 0.9, 0.018)
+    with pytest.raises(ValueError, match="no samples"):
+        bank.settle_time(time, 0.9 * np.ones_like(time), 5e-9, 6e-9, 0.9, 0.018)
+
+
+def test_worst_picks_the_longest_in_either_order():
+    assert bank.worst({"botp0": 1e-9, "botp3": 3e-9}) == ("botp3", 3e-9)
+    assert bank.worst({"botp3": 3e-9, "botp0": 1e-9}) == ("botp3", 3e-9)
+    with pytest.raises(ValueError):
+        bank.worst({})
+
+
+def test_settle_figures_from_a_written_run(tmp_path):
+    time = np.linspace(0, bank.STOP_NS * 1e-9, 17001)
+    off, on = bank.OFF_NS * 1e-9, bank.ON_NS * 1e-9
+
+    # Give every plate a time constant of its own, bit 3 of side N the slowest
+    plates = {}
+    for index, name in enumerate(bank.PLATES):
+        tau = (0.2 + 0.1 * index) * 1e-9
+        rise = 0.9 * (1 - np.exp(-np.clip(time - off, 0, None) / tau))
+        fall = np.exp(-np.clip(time - on, 0, None) / (tau / 2))
+        plates[name] = np.where(time < on, rise, rise * fall)
+    current = np.where(time > on, -2.5e-3, 0.0)
+    write_plates(tmp_path / "plates.txt", time, plates, np.full_like(time, 0.9), current)
+    figures = bank.settle_figures(tmp_path / "plates.txt")
+    slowest = (0.2 + 0.1 * (len(bank.PLATES) - 1)) * 1e-9
+    assert figures["settle_off_ns"] == pytest.approx(1e9 * slowest * math.log(50), abs=2e-3)
+    assert figures["settle_on_ns"] == pytest.approx(1e9 * slowest / 2 * math.log(50), abs=2e-3)
+    assert figures["settle_ns"] == figures["settle_off_ns"]
+    assert figures["code15_pa_ma"] == pytest.approx(2.5)
+
+
+def test_settle_figures_fail_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError, match="unreadable"):
+        bank.settle_figures(tmp_path / "missing.txt")
+    (tmp_path / "short.txt").write_text("0 1 0 2\n1 1 1 2\n")
+    with pytest.raises(ValueError, match="columns"):
+        bank.settle_figures(tmp_path / "short.txt")
