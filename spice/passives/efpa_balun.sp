@@ -8,6 +8,8 @@
 * leaves the even harmonics alone, and at f0 it is a capacitor (-j80 ohm) that the
 * balun's primary absorbs. Balun and trap together present 38 - j10 ohm
 * differential at 2.4 GHz, and the balun passes 78%.
+* A lattice of the same inductors passes about 82% with cap_cmim, but its two
+* sides differ by 10% at f0 and far more in common mode at 2f0, so it is not used.
 .subckt efpa_balun DRAIN_P DRAIN_N OUT VSS
 
 * DC blocks, 3.76 pF each
