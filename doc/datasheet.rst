@@ -38,27 +38,38 @@ at code 0, which is also the code with the lowest turn-on voltage. The
 turn-on rows of the specification are printed below as unmet, with the
 best figures of three recorded attempts.
 
-Pins
-----
+Pins and ratings
+----------------
 
-==============================  =========  ==================================  ==========================================================
-Pin                             Direction  Range                               Function
-==============================  =========  ==================================  ==========================================================
-RFIN_P, RFIN_N                  input      0 dBm available, 50 ohm each side   2.4 GHz differential sine clock
-DRAIN_P, DRAIN_N                inout      up to 2.2 V peak                    Cascode drains, to the tanks and the balun
-VDD_PA                          supply     0.9 to 1.0 V                        Drain supply through the tanks
-VDD_DRV                         supply     1.08 to 1.32 V                      Driver, detector and trim logic
+This is the one table of the macro's pins and their ratings. The operating
+range is where every figure of this datasheet holds. The absolute maximum
+is the level that the stress rows defend; a blank one was not characterised,
+so stay within the operating range there.
+
+==============================  =========  ======================================  ====================  ==========================================================
+Pin                             Direction  Operating range                         Absolute maximum      Function
+==============================  =========  ======================================  ====================  ==========================================================
+RFIN_P, RFIN_N                  input      0 dBm available from 50 ohm each side                         2.4 GHz differential sine clock, in antiphase
+DRAIN_P, DRAIN_N                inout      see Performance (drain peak)            3.5 V peak            Cascode drains, to the tanks and the balun
+VDD_PA                          supply     0.9 to 1.0 V                            1.0 V                 Drain supply through the tanks
+VDD_DRV                         supply     1.08 to 1.32 V                          1.32 V                Driver, detector and trim logic
 VSS                             ground
-VCAS                            input      1.8 V                               Cascode gate bias and the rail of the trim level shifters
-VTH                             input      20 mV                               Detector threshold, at the detector tap (about 1/4 of the drain)
-EN                              input      VDD_DRV logic                       Driver enable. Low holds both switch gates low
-RST_N                           input      VDD_DRV logic                       Asynchronous reset to code 8
-TRIM_CLK                        input      up to 166 MHz, 50% duty             Trim clock
-TRIM_START                      input      VDD_DRV logic                       Search start, on a rising edge
-CODE_IN[3:0], CODE_LOAD         input      VDD_DRV logic                       Stored code written back, or a forced code
-TRIM_DONE, TRIM_FAULT           output     VDD_DRV logic                       End of search, and a search that ended at code 0 or 15 or lost the RF clock
-CODE_OUT[3:0]                   output     VDD_DRV logic                       Code in use (the logic's CODE port)
-==============================  =========  ==================================  ==========================================================
+VCAS                            input      1.8 V ± 50 mV, source at most 200 ohm   1.85 V                Cascode gate bias and the rail of the trim level shifters
+VTH                             input      20 mV ± 5 mV, source at most 100 ohm    VSS to VDD_DRV        Detector threshold at the detector tap (about 1/4 of the drain)
+EN                              input      VDD_DRV logic                           VSS to VDD_DRV        Driver enable. Low holds both switch gates low
+RST_N                           input      VDD_DRV logic                           VSS to VDD_DRV        Asynchronous reset to code 8, and clears the detector's latch
+TRIM_CLK                        input      up to 166 MHz, 50% duty                 VSS to VDD_DRV        Trim clock
+TRIM_START                      input      VDD_DRV logic                           VSS to VDD_DRV        Search start, on a rising edge
+CODE_IN[3:0], CODE_LOAD         input      VDD_DRV logic                           VSS to VDD_DRV        Stored code written back, or a forced code
+TRIM_DONE, TRIM_FAULT           output     VDD_DRV logic                                                 End of search, and a search that ended at code 0 or 15 or lost the RF clock
+CODE_OUT[3:0]                   output     VDD_DRV logic                                                 Code in use (the logic's CODE port)
+==============================  =========  ======================================  ====================  ==========================================================
+
+The sg13_lv drains follow VCAS, so VCAS must stay at or below 1.85 V while
+VDD_PA is applied (row vlv_peak_vcas_high, pa at ff_hot with VCAS at
+1.85 V). VCAS carries no DC current, and its decoupling sits inside the
+switch cell, so a bias source of up to 200 ohm is enough. A VTH error
+moves the decision point at the drain by about four times as much.
 
 Operating conditions
 --------------------
@@ -67,17 +78,11 @@ Operating conditions
 Condition                              Range
 =====================================  ===========================================
 Carrier                                2.4 GHz
-RF input                               0 dBm available from 50 ohm on each side, antiphase
-Drain supply VDD_PA                    0.9 to 1.0 V
-Driver supply VDD_DRV                  1.08 to 1.32 V
 Junction temperature                   -40 to 85 C
 Load                                   50 ohm at the balun output
-VCAS                                   1.8 V from a source of at most 5 ohm
-VTH                                    20 mV from a source of at most 100 ohm
 =====================================  ===========================================
 
-VCAS must be applied before VDD_PA, so that the cascode holds the sg13_lv
-drains below 1.32 V. The test procedure gives the full power-up order.
+POWERUP_PLACEHOLDER
 
 Performance
 -----------
@@ -143,11 +148,13 @@ TRIM_DONE  TRIM_FAULT  Meaning
                        saw no RF clock
 =========  ==========  =====================================================
 
-With this switch the drain is far above the threshold at every code, so
-every good part ends at code 0 with TRIM_DONE and TRIM_FAULT high. Code 0 is
-also the code with the lowest turn-on voltage at every corner, because each
-added unit of the bank raises it (trim_sweep, below). The operating point is
-tuned at code 0. A stored code is written back with CODE_IN and CODE_LOAD
+On a good part TRIM_FAULT is high. With this switch the drain is far above
+the threshold at every code, so every good part ends at code 0 with
+TRIM_DONE and TRIM_FAULT high, and a TRIM_FAULT with TRIM_DONE high does not
+reject a part. Code 0 is also the code with the lowest turn-on voltage at
+every corner, because each added unit of the bank raises it (trim_sweep,
+below). The operating point is tuned at code 0. The trim is worth little at
+this operating point: TRIM_GAIN_PLACEHOLDER A stored code is written back with CODE_IN and CODE_LOAD
 and one TRIM_CLK rising edge, as the test procedure describes.
 
 The trim bank's step is 28.1 to 35.3 fF per side on its extracted layout

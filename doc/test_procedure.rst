@@ -20,19 +20,21 @@ driven through about 100 ohm, as in the benches.
 Power-up and reset
 ------------------
 
-1. Apply VDD_DRV, then VCAS (1.8 V) and VTH (20 mV). VCAS must be present
-   before VDD_PA, so that the cascode holds the sg13_lv drains below their
-   1.32 V limit.
-2. Apply VDD_PA.
-3. Hold EN low, CODE_LOAD low and TRIM_START low. Pulse RST_N low for at
-   least 1 ns and release it. The code is then 8, and TRIM_DONE and
-   TRIM_FAULT are low.
-4. Apply the RF clock and raise EN. The driver's input stage settles within
-   20 ns of power-up.
-5. Run TRIM_CLK (at most 166 MHz, 50% duty). Give at least three TRIM_CLK
-   cycles after RST_N rises before the search starts, because the driver's
-   clock-present level (RF_OK) reaches the search through a two-stage
-   synchroniser.
+1. Apply the supplies and VCAS (1.8 V) and VTH (20 mV) in the order that
+   the datasheet allows (Power-up).
+2. Hold EN low, CODE_LOAD low and TRIM_START low. Pulse RST_N low for at
+   least 1 ns and release it. The code is then 8, TRIM_DONE and TRIM_FAULT
+   are low, and the detector's latch holds COMP low.
+3. Apply the RF clock and raise EN.
+4. Run TRIM_CLK (at most 166 MHz, 50% duty).
+5. Wait until the RF clock and EN have both been present for at least
+   20 ns, and then for three more TRIM_CLK cycles. The driver's
+   clock-present level (RF_OK) rises only once its input stage has settled,
+   up to 20 ns after the RF clock and EN, and reaches the search through a
+   two-stage synchroniser. A search started earlier can be refused with
+   TRIM_FAULT high and TRIM_DONE low. The pa bench of the sign-off starts
+   its search 22.5 ns after the RF clock and EN at every corner, with the
+   synchroniser counted in that time.
 
 Search
 ------
@@ -66,9 +68,9 @@ TRIM_DONE     TRIM_FAULT   CODE_OUT    Action
                                        to the check, which decides.
 0             1            any         The driver saw no RF clock, so the search was refused or
                                        stopped. Check the RF source and its contacts, then repeat
-                                       from step 3 once. Reject the part if it repeats.
+                                       from step 2 once. Reject the part if it repeats.
 0             0            8           No search ran. Check EN, CODE_LOAD and the TRIM_START
-                                       timing, then repeat from step 3.
+                                       timing, then repeat from step 2.
 ============  ===========  ==========  ===========================================================
 
 A comparator stuck high gives the same flags and code as a good part. It
@@ -114,9 +116,9 @@ the tester's conditions, or whose output power is below 13 dBm.
 Test time
 ---------
 
-The macro's own share of the test time is short. From RST_N rising, the
-synchroniser needs 3 TRIM_CLK cycles, the start 1 and the search 8, which
-is 72 ns at 166 MHz. The code write-back takes one more cycle. The time per
+The macro's own share of the test time is short. From the RF clock and EN,
+the input stage needs up to 20 ns and the synchroniser 3 TRIM_CLK cycles,
+then the start takes 1 cycle and the search 8, which is 92 ns at 166 MHz. The code write-back takes one more cycle. The time per
 part is therefore set by the tester, by the settling of its supplies and RF
 source and by the averaging time of its ammeter and power meter, which are
 not part of the macro.

@@ -13,7 +13,13 @@ F0 = 2.4e9
 CODES = 16
 PARTS = 4
 SWEEP_START_NS = 10.0
-CODE_NS = 8.0
+CODE_NS = 6.0
+# The sweep holds each code 5.5 ns before its strobe, 2 ns less than the search. The hold node
+# tracks 20% of the sample a cycle, so it is within 6% of a code step then, which moves the hold
+# by under 1 mV. The sweep's first code of a part has the 10 ns start on top.
+HOLD_NS = CODE_NS - 0.5
+STROBE_WIDTH_NS = 1.5
+COMP_READ_NS = 1.4
 SEARCH_EDGE_NS = 17.5
 SEARCH_CYCLES = 8
 CLOCK_NS = 5.0
@@ -82,11 +88,12 @@ def _code_inputs(codes):
 
 
 def _strobes(count):
-    """Tester strobe for each slot, 7.5 ns after its code is loaded."""
+    """Tester strobe for each slot, HOLD_NS after its code is loaded."""
     points = [(0.0, 0)]
     for slot in range(count):
-        start = sweep_edge(slot) + 7.5
-        points += [(start, 0), (start + 0.05, "{vdrv}"), (start + 2.0, "{vdrv}"), (start + 2.05, 0)]
+        start = sweep_edge(slot) + HOLD_NS
+        end = start + STROBE_WIDTH_NS
+        points += [(start, 0), (start + 0.05, "{vdrv}"), (end, "{vdrv}"), (end + 0.05, 0)]
     return _pwl(points)
 
 
@@ -124,11 +131,11 @@ def deck(header, netlist, folder, codes=None):
             ".save v(drain_p) v(drain_n) v(xdut.gate_p) v(xdut.gate_n) v(vt) v(comp)",
         ]
         for slot, code in enumerate(codes):
-            late = sweep_edge(slot) + 7.5 - 2 * period
+            late = sweep_edge(slot) + HOLD_NS - 2 * period
             for side in "pn":
                 lines.append(f".meas tran von_{side}{code} find v(drain_{side}) when v(xdut.gate_{side})=v(vt) "
                              f"rise=1 td={late:.4f}n")
-            lines.append(f".meas tran comp{code} find v(comp) at={sweep_edge(slot) + 9.4:.4f}n")
+            lines.append(f".meas tran comp{code} find v(comp) at={sweep_edge(slot) + HOLD_NS + COMP_READ_NS:.4f}n")
     else:
         # Run the clock from reset, so that RF_OK has passed the logic's synchroniser, and
         # raise TRIM_START for one clock ahead of the search edge

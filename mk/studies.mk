@@ -30,3 +30,9 @@ crossings: logic extracted venv
 model-records: logic extracted venv
 	signoff run signoff/records/efpa_model_sweep.toml
 	$(PYTHON) doc/make_plots.py model-sweep
+
+.PHONY: load-mismatch
+
+# Record the whole core into a 2:1 VSWR load at tt and ff_hot
+load-mismatch: logic extracted venv
+	signoff run signoff/records/efpa_load_mismatch.toml
