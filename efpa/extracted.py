@@ -1,5 +1,6 @@
 """Extracted netlists with the drawn fingers of each device gathered by m."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -54,9 +55,74 @@ def merge(text):
     return "\n".join(other[:end] + devices + other[end:]) + "\n"
 
 
+def _resistor_rows(text):
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 5:
+            raise ValueError(f"unreadable counted part {line!r}")
+        net, model, touching, ohm, part = words
+        if float(ohm) <= 0:
+            raise ValueError(f"counted part {part} is not a positive resistance")
+        rows.append((net, model, touching, float(ohm), part))
+    if not rows:
+        raise ValueError("no counted part given")
+    return rows
+
+
+def add_resistors(text, counted):
+    """Put each counted part in series with its devices.
+
+    A row NET MODEL SIDE OHM PART moves the channel terminals on NET of the devices of MODEL that
+    touch SIDE to a node of their own and joins that node to NET through OHM. The bulk stays on
+    its net, and wiring capacitance stays on the pin's side.
+    """
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise ValueError(f"expected one .ends, found {len(ends)}")
+    original = {index: line.split() for index, line in enumerate(lines) if line.startswith("X")}
+    added = []
+    for net, model, touching, ohm, part in _resistor_rows(counted):
+        node = f"counted_{part}"
+        moved = 0
+        for index, first in original.items():
+            if len(first) < 6 or model not in first:
+                continue
+            terminals = 4 if model.startswith("sg13_") else 2
+            if touching not in first[1:1 + min(terminals, 3)]:
+                continue
+            words = lines[index].split()
+            nets = words[1:1 + terminals]
+            channel = [0, 2] if terminals == 4 else [0, 1]
+            if model.startswith("sg13_") and nets[1] == net:
+                channel.append(1)
+            for position in channel:
+                if nets[position] == net:
+                    nets[position] = node
+                    moved += 1
+            lines[index] = " ".join([words[0]] + nets + words[1 + terminals:])
+        if not moved:
+            raise ValueError(f"counted part {part}: no {model} on {net} touches {touching}")
+        added += [f"* {part}: counted metal and via resistance from efpa/power_path.py, not extraction",
+                  f"Rcount_{part} {net} {node} {ohm:.5g}"]
+    end = ends[0]
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
 def main():
-    source, target = (Path(argument) for argument in sys.argv[1:3])
+    parser = argparse.ArgumentParser(description="Gather extracted fingers and add the counted resistance")
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
+    parser.add_argument("--resistors", type=Path, help="counted parts written by efpa/power_path.py")
+    options = parser.parse_args()
+    source, target = options.source, options.target
     merged = merge(source.read_text())
+    if options.resistors:
+        merged = add_resistors(merged, options.resistors.read_text())
+        print(f"extracted: counted resistance from {options.resistors} added")
     target.write_text(merged)
     before = sum(1 for line in source.read_text().splitlines() if line.startswith("X"))
     after = sum(1 for line in merged.splitlines() if line.startswith("X"))

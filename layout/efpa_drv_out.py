@@ -12,7 +12,7 @@ LENGTH = 0.13
 
 # Fingers in one row. The PMOS block must stay within 20 um of its tap (LU.a).
 PMOS_ROW_FINGERS = 79
-NMOS_ROW_FINGERS = 30
+NMOS_ROW_FINGERS = 59
 
 # Floorplan, in um
 ROW_PITCH = 5.0
@@ -22,19 +22,23 @@ OUTER_EDGE = -2.4
 INNER_GAP = 1.5
 STRIPE_WIDTH = 2.0
 STRIPE_SPACE = 1.2
-SOURCE_BAND = (0.3, 1.8)
-DRAIN_BAND = (2.2, 3.7)
+SOURCE_BAND = (-0.31, 1.73)
+DRAIN_BAND = (2.03, 4.06)
+BUS_EXTRA = 4.0
+GATE_TOP_EXTRA = 2.0
 
 # Kit rules used below, in um
-CUT = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19}
-CUT_SPACE = 0.29
+CUT = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+CUT_SPACE = {"Via1": (0.22, 0.29), "Via2": (0.22, 0.29), "Via3": (0.22, 0.29), "Via4": (0.22, 0.29),
+             "TopVia1": (0.42, 0.42)}
+TOP_MARGIN = 0.42
 CUT_MARGIN = 0.06
 FINGER_PITCH = 0.51
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
-    "Metal4": (50, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 TEXT_LAYERS = {"Metal2": (10, 25), "Metal3": (30, 25)}
 
@@ -64,18 +68,20 @@ def region(*boxes):
     return result.merged()
 
 
-def cut_fill(area, cut):
-    """Cuts on a 0.48 um grid wherever a cut with its margin fits inside area."""
-    size, pitch = CUT[cut], CUT[cut] + CUT_SPACE
-    reach = size / 2 + CUT_MARGIN
+def cut_fill(area, cut, margin=CUT_MARGIN):
+    """Cuts on a grid, closer across than along, wherever a cut with its margin fits inside area."""
+    size = CUT[cut]
+    pitch_x, pitch_y = (size + space for space in CUT_SPACE[cut])
+    reach = size / 2
+    inner = area.sized(-int(round(margin / layout.dbu)))
     candidates = pya.Region()
     for polygon in area.each():
         bounds = polygon.bbox().to_dtype(layout.dbu)
-        for i in range(math.floor(bounds.left / pitch), math.ceil(bounds.right / pitch) + 1):
-            for j in range(math.floor(bounds.bottom / pitch), math.ceil(bounds.top / pitch) + 1):
-                x, y = i * pitch, j * pitch
+        for i in range(math.floor(bounds.left / pitch_x), math.ceil(bounds.right / pitch_x) + 1):
+            for j in range(math.floor(bounds.bottom / pitch_y), math.ceil(bounds.top / pitch_y) + 1):
+                x, y = i * pitch_x, j * pitch_y
                 candidates.insert(box(x - reach, y - reach, x + reach, y + reach).to_itype(layout.dbu))
-    return candidates.inside(area).sized(-int(round(CUT_MARGIN / layout.dbu)))
+    return candidates.inside(inner)
 
 
 def draw(cell, name, shapes):
@@ -132,14 +138,18 @@ nets = {net: {"Metal1": pya.Region(), "Metal2": pya.Region(), "Metal3": pya.Regi
 # Strap the fingers of every row
 # Via1 sits on short patches instead of widened strips. This keeps the kit's 0.35 um drain to
 # source spacing, because Metal1 coupling between the strips is most of the output's wiring capacitance.
+# The PMOS rows take their sources on the upper band, so that each block's outer row has its supply band
+# next to its supply bus and the inner rows their output band next to the gate bus.
+BANDS = {"nmos": (SOURCE_BAND, DRAIN_BAND), "pmos": (DRAIN_BAND, SOURCE_BAND)}
 for kind, fingers, y in rows:
     length = row_length(fingers)
     supply = "VDD_DRV" if kind == "pmos" else "VSS"
+    supply_band, output_band = BANDS[kind]
     patches = pya.Region()
     vias = pya.Region()
     for strip in range(fingers + 1):
         center = 0.15 + FINGER_PITCH * strip
-        band = SOURCE_BAND if strip % 2 == 0 else DRAIN_BAND
+        band = supply_band if strip % 2 == 0 else output_band
         count = math.floor((band[1] - band[0] - 0.2 + 0.22) / 0.41)
         first = y + (band[0] + band[1]) / 2 - (count - 1) * 0.41 / 2
         last = first + 0.41 * (count - 1)
@@ -149,8 +159,8 @@ for kind, fingers, y in rows:
             vias += region(box(center - 0.095, middle - 0.095, center + 0.095, middle + 0.095))
     draw(side, "Metal1", patches)
     draw(side, "Via1", vias)
-    nets[supply]["Metal2"] += region(box(0, y + SOURCE_BAND[0], length, y + SOURCE_BAND[1]))
-    nets["GATE"]["Metal2"] += region(box(0, y + DRAIN_BAND[0], length, y + DRAIN_BAND[1]))
+    nets[supply]["Metal2"] += region(box(0, y + supply_band[0], length, y + supply_band[1]))
+    nets["GATE"]["Metal2"] += region(box(0, y + output_band[0], length, y + output_band[1]))
 
     # Join the gates above the row and contact them
     draw(side, "GatPoly", region(box(0.15, y + 4.10, length - 0.15, y + 4.58)))
@@ -178,10 +188,31 @@ for name, y, length, net in (("ptap1", ptap_y, nmos_length, "VSS"), ("ntap1", nt
 draw(side, "NWell", region(box(-0.5, pmos_bottom - 0.5, axis, ntap_y + 1.5)))
 
 # Lay the supply buses, which meet the other side at the axis
-nets["VSS"]["Metal3"] += region(box(OUTER_EDGE, ptap_y - 0.6, axis, -0.4))
-nets["VDD_DRV"]["Metal3"] += region(box(OUTER_EDGE, ntap_y - 0.6, axis, ntap_y + 1.6))
-gate_bus = box(OUTER_EDGE, top_nmos + ROW_PITCH - 0.2, widest, pmos_bottom - 0.3)
-nets["GATE"]["Metal3"] += region(gate_bus)
+# The buses are stacked up to TopMetal1, and the supply buses made taller outside the rows, because they
+# carry each side's whole current along the cell and their resistance slows the gate edge.
+buses = {
+    "VSS": box(OUTER_EDGE, ptap_y - 0.6 - BUS_EXTRA, axis, -0.4),
+    "VDD_DRV": box(OUTER_EDGE, ntap_y - 0.6, axis, ntap_y + 1.6 + BUS_EXTRA),
+    "GATE": box(OUTER_EDGE, top_nmos + ROW_PITCH - 0.2, widest, pmos_bottom - 0.3),
+}
+gate_bus = buses["GATE"]
+
+# Run each bus over the whole band of the row beside it, so that this band takes Via2 along its length
+row_lengths = {y: row_length(fingers) for kind, fingers, y in rows}
+nets["VSS"]["Metal3"] += region(box(0, -0.4, row_lengths[0.0], SOURCE_BAND[1]))
+nets["GATE"]["Metal3"] += region(box(0, top_nmos + DRAIN_BAND[0], row_lengths[top_nmos], gate_bus.bottom))
+nets["GATE"]["Metal3"] += region(box(0, gate_bus.top, row_lengths[pmos_bottom], pmos_bottom + SOURCE_BAND[1]))
+nets["VDD_DRV"]["Metal3"] += region(box(0, top_pmos + DRAIN_BAND[0], row_lengths[top_pmos], ntap_y - 0.6))
+
+# Widen the NMOS bands on Metal2 to their buses, for more Via2 on the stage's weaker side
+nets["VSS"]["Metal2"] += region(box(0, ptap_y + 0.08, row_lengths[0.0], SOURCE_BAND[0]))
+nets["GATE"]["Metal2"] += region(box(0, top_nmos + DRAIN_BAND[1], row_lengths[top_nmos], gate_bus.top))
+for net, bus in buses.items():
+    nets[net]["Metal3"] += region(bus)
+    nets[net]["Metal5"] = region(bus)
+    nets[net]["TopMetal1"] = region(bus)
+nets["GATE"]["TopMetal1"] = region(box(OUTER_EDGE, gate_bus.bottom - GATE_TOP_EXTRA, widest,
+                                       gate_bus.top + GATE_TOP_EXTRA))
 
 # Comb the outputs and supplies on vertical stripes
 pitch = STRIPE_WIDTH + STRIPE_SPACE
@@ -194,11 +225,11 @@ for stripe in range(count):
     over_pmos = right <= pmos_length
     if stripe % 2 == 0:
         bottom = DRAIN_BAND[0] if over_nmos else gate_bus.bottom
-        upper = top_pmos + DRAIN_BAND[1] if over_pmos else gate_bus.top
+        upper = top_pmos + SOURCE_BAND[1] if over_pmos else gate_bus.top
         nets["GATE"]["Metal3"] += region(box(left, bottom, right, upper))
     else:
         if over_pmos:
-            nets["VDD_DRV"]["Metal3"] += region(box(left, pmos_bottom + SOURCE_BAND[0], right, ntap_y))
+            nets["VDD_DRV"]["Metal3"] += region(box(left, pmos_bottom + DRAIN_BAND[0], right, ntap_y))
         if over_nmos:
             nets["VSS"]["Metal3"] += region(box(left, ptap_y - 0.6, right, top_nmos + SOURCE_BAND[1]))
 
@@ -210,6 +241,9 @@ for net, metal in nets.items():
     draw(side, "Via1", cut_fill(metal["Metal1"].merged() & metal["Metal2"].merged(), "Via1"))
     draw(side, "Via2", cut_fill(metal["Metal2"].merged() & metal["Metal3"].merged(), "Via2"))
     draw(side, "Via3", cut_fill(metal["Metal3"].merged(), "Via3"))
+    if "Metal5" in metal:
+        draw(side, "Via4", cut_fill(metal["Metal5"].merged(), "Via4"))
+        draw(side, "TopVia1", cut_fill(metal["Metal5"].merged(), "TopVia1", TOP_MARGIN))
 
 # Mirror the two sides about the axis
 top.insert(pya.DCellInstArray(side.cell_index(), pya.DTrans(-axis, 0)))

@@ -1,43 +1,44 @@
 # efpa_switch layout
 
-import math
-
 import pya
 
 # Set the device sizes of the schematic (um)
 lv_width = 720.0
-lv_fingers = 72
+# Fingers of 2 um keep each source strip's DC current at ff_hot within the kit's Metal1 limit, since
+# the strips leave the device on Metal1 alone
+lv_fingers = 360
 lv_length = 0.13
+lv_segments = 10
 hv_width = 2000.0
 hv_fingers = 200
 hv_length = 0.45
-rows = 4
+decap_blocks = [(13.6, 90.0)] * 2
 
-# Set the floorplan (um)
-row_gap = 1.6
-junction = 2.0
-tap_width = 1.0
-tap_clearance = 1.2
-vcas_bus = 2.0
-gate_bus = 1.5
-via_pitch = 0.5
-plate_strip = 25
-plate_gap = 2.0
+# Set the floorplan across one side, outward from the axis (um)
+spine = 8.0
+exit_gap = 0.35
+segment_gap = 3.0
+mid_bus = 4.0
+drain_bus = 8.0
+gate_top = 6.0
+decap_gap = 4.0
 
 # Name the kit layers
 ACTIV, GATPOLY, CONT, THICK_OXIDE = (1, 0), (5, 0), (6, 0), (44, 0)
-METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126}
-VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = 25
 
 GRID = 0.005
-CONTACT, CONTACT_SPACE = 0.16, 0.2
-VIA_SIZE, VIA1_SPACE = 0.19, 0.29
-TOP_VIA, TOP_ENCLOSURE = 0.42, 0.42
+CUT, CUT_SPACE, CUT_ARRAY_SPACE = 0.19, 0.22, 0.29
+TOP_CUT, TOP_ENCLOSURE = 0.42, 0.42
+WIDE_SPACE, GATE_TOP_SPACE = 0.6, 2.5
 
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-top = ly.create_cell("efpa_switch")
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("efpa_switch")
+side = layout.create_cell("efpa_switch_side")
 library = pya.Library.library_by_name("SG13_dev", "sg13g2")
 
 
@@ -46,192 +47,214 @@ def snap(value):
 
 
 def layer(spec):
-    return ly.layer(*spec)
+    return layout.layer(*spec)
 
 
-def metal(level):
-    return layer((METAL[level], 0))
+def rect(cell, spec, x0, y0, x1, y1):
+    cell.shapes(layer(spec)).insert(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
 
 
-def rect(target, x0, y0, x1, y1, both=True):
-    for side in ((1, -1) if both else (1,)):
-        xa, xb = sorted((snap(side * x0), snap(side * x1)))
-        top.shapes(target).insert(pya.DBox(xa, snap(y0), xb, snap(y1)))
-
-
-def cut_array(target, size, space, x0, y0, x1, y1, both=True):
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    lines = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = x0 + ((x1 - x0) - (columns - 1) * pitch - size) / 2
-    bottom = y0 + ((y1 - y0) - (lines - 1) * pitch - size) / 2
+def cuts(cell, spec, x0, y0, x1, y1, size=CUT, space_x=CUT_SPACE, space_y=CUT_ARRAY_SPACE):
+    """Fill a window with square cuts, centred, at the given spacings."""
+    columns = max(1, int((x1 - x0 - size) / (size + space_x) + 1e-6) + 1)
+    lines = max(1, int((y1 - y0 - size) / (size + space_y) + 1e-6) + 1)
+    left = x0 + (x1 - x0 - columns * size - (columns - 1) * space_x) / 2
+    bottom = y0 + (y1 - y0 - lines * size - (lines - 1) * space_y) / 2
     for column in range(columns):
         for line in range(lines):
-            x, y = snap(left + column * pitch), snap(bottom + line * pitch)
-            rect(target, x, y, x + size, y + size, both)
+            x = snap(left + column * (size + space_x))
+            y = snap(bottom + line * (size + space_y))
+            cell.shapes(layer(spec)).insert(pya.DBox(x, y, x + size, y + size))
 
 
-def via_stack(low, high, x0, y0, x1, y1, both=True):
-    """Metal from level low to high (6 is TopMetal1) over one rectangle, with a via array at each step."""
+def stack(cell, low, high, x0, y0, x1, y1, inset=0.06):
+    """Metal from level low to high (6 is TopMetal1) over one window, with full via arrays between."""
     for level in range(low, high + 1):
-        rect(metal(level), x0, y0, x1, y1, both)
+        rect(cell, METAL[level], x0, y0, x1, y1)
     for level in range(low, high):
-        size, space, inset = VIA_SIZE, via_pitch - VIA_SIZE, 0.06
-        if level == 1:
-            space = VIA1_SPACE
         if level == 5:
-            size, space, inset = TOP_VIA, TOP_VIA, TOP_ENCLOSURE
-        cut_array(layer((VIA[level], 0)), size, space, x0 + inset, y0 + inset, x1 - inset, y1 - inset, both)
+            cuts(cell, VIA[5], x0 + TOP_ENCLOSURE, y0 + TOP_ENCLOSURE, x1 - TOP_ENCLOSURE, y1 - TOP_ENCLOSURE,
+                 TOP_CUT, TOP_CUT, TOP_CUT)
+        else:
+            cuts(cell, VIA[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
 
 
 def variant(name, **params):
     declaration = library.layout().pcell_declaration(name)
-    return ly.cell(ly.add_pcell_variant(library, declaration.id(), params))
+    return layout.cell(layout.add_pcell_variant(library, declaration.id(), params))
 
 
-def place(cell, x, y, both=True):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
-    if both:
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(snap(-x), snap(y)))))
+def top_plate(cell, x, y):
+    """TopMetal1 of a placed MIM PCell, in the side's coordinates."""
+    box = pya.Region(cell.begin_shapes_rec(layer(METAL[6]))).bbox().to_dtype(layout.dbu)
+    return box.moved(pya.DVector(x, y))
 
 
-def label(level, text, x, y):
-    top.shapes(layer((METAL[level], LABEL))).insert(pya.DText(text, snap(x), snap(y)))
+def label(spec, text, x, y):
+    top.shapes(layout.layer(spec[0], LABEL)).insert(pya.DText(text, snap(x), snap(y)))
 
 
-# Split the fingers into rows
-assert lv_fingers % rows == 0 and hv_fingers % rows == 0, "fingers must split evenly into rows"
-lv_row, hv_row = lv_fingers // rows, hv_fingers // rows
-lv_height, hv_height = lv_width / lv_fingers, hv_width / hv_fingers
+def strip_y(y0, pitch, index):
+    return y0 + 0.15 + pitch * index
+
+
+# Check the finger widths, since the kit's PCells break fingers off a 10 nm grid
+lv_finger, hv_finger = lv_width / lv_fingers, hv_width / hv_fingers
+for finger in (lv_finger, hv_finger):
+    assert finger >= 0.3 and abs(finger * 100 - round(finger * 100)) < 1e-6, f"finger of {finger} um"
+assert lv_fingers % (2 * lv_segments) == 0, "each lv segment needs an even number of fingers"
+segment_fingers = lv_fingers // lv_segments
 lv_pitch, hv_pitch = lv_length + 0.38, hv_length + 0.38
-lv_span, hv_span = lv_row * lv_pitch + 0.30, hv_row * hv_pitch + 0.30
-row_pitch = max(lv_height, hv_height) + row_gap
+segment_span, hv_span = segment_fingers * lv_pitch + 0.30, hv_fingers * hv_pitch + 0.30
+lv_span = lv_segments * segment_span + (lv_segments - 1) * segment_gap
 
 # Place the columns outward from the axis, N side
-hv_x0 = tap_width / 2 + 1.5
-hv_x1 = hv_x0 + hv_span
-mid_x0, mid_x1 = hv_x1 + 0.5, hv_x1 + junction - 0.5
-lv_x0 = hv_x1 + junction
-lv_x1 = lv_x0 + lv_span
-gate_x0 = lv_x1 + 0.6
-gate_x1 = gate_x0 + gate_bus
-tap_x0 = gate_x1 + 1.0
-tap_x1 = tap_x0 + tap_width
+lv_x0 = spine + exit_gap
+lv_x1 = lv_x0 + lv_finger
+bus_x0 = lv_x1 + 0.80
+hv_x0 = bus_x0 + mid_bus + 1.21
+hv_x1 = hv_x0 + hv_finger
+drain_x0 = hv_x1 + exit_gap
+edge_x = drain_x0 + drain_bus
+gate_x0 = spine + WIDE_SPACE
+gate_x1 = bus_x0 + 0.04
+mim_x0 = gate_x0 + gate_top + GATE_TOP_SPACE - 0.5
+vcas_x0 = hv_x0 - 1.05
 
-# Stack the rows upward
-rows_y0 = tap_width + tap_clearance + row_gap
-row_y = [rows_y0 + index * row_pitch for index in range(rows)]
-rows_y1 = row_y[-1] + max(lv_height, hv_height)
-bars_y0, bars_y1 = rows_y0 - row_gap, rows_y1 + row_gap
-tap_top_y0 = bars_y1 + tap_clearance
-cell_y1 = tap_top_y0 + tap_width
+# Stack the decoupling row, then the devices above it
+decap_y1 = max(height for width, height in decap_blocks) + 1.2
+lv_y0 = decap_y1 + decap_gap + segment_gap + 1.0
+lv_y1 = lv_y0 + lv_span
+hv_y0 = snap(lv_y0 + (lv_span - hv_span) / 2)
+hv_y1 = hv_y0 + hv_span
+cell_y1 = lv_y1 + segment_gap + 1.0
+segment_y = [lv_y0 + index * (segment_span + segment_gap) for index in range(lv_segments)]
 
-# Place the device rows on both sides
-lv_cell = variant("nmos", w=f"{lv_row * lv_height:.3f}u", l=f"{lv_length}u", ng=str(lv_row))
-hv_cell = variant("nmosHV", w=f"{hv_row * hv_height:.3f}u", l=f"{hv_length}u", ng=str(hv_row))
-for y in row_y:
-    place(lv_cell, lv_x0, y)
-    place(hv_cell, hv_x0, y)
+# Place the devices, rotated so that their strips run outward from the axis
+segment_cell = variant("nmos", w=f"{lv_width / lv_segments:.3f}u", l=f"{lv_length}u", ng=str(segment_fingers))
+hv_cell = variant("nmosHV", w=f"{hv_width:.3f}u", l=f"{hv_length}u", ng=str(hv_fingers))
+for y in segment_y:
+    side.insert(pya.DCellInstArray(segment_cell.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(lv_x1, y))))
+side.insert(pya.DCellInstArray(hv_cell.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(hv_x1, hv_y0))))
 
-# Check the assumed active span against the PCells
-for cell, span in ((lv_cell, lv_span), (hv_cell, hv_span)):
+# Check the assumed spans against the PCells
+for cell, span in ((segment_cell, segment_span), (hv_cell, hv_span)):
     active = pya.Region(cell.begin_shapes_rec(layer(ACTIV))).bbox()
-    assert abs(active.width() * ly.dbu - span) < 0.002, f"{cell.name}: active span {active.width() * ly.dbu} um, assumed {span}"
+    assert abs(active.width() * layout.dbu - span) < 0.002, f"{cell.name}: span {active.width() * layout.dbu} um"
 
-# Cover the hv rows with one thick-oxide region, since the PCells' own leave gaps narrower than the rules allow
-rect(layer(THICK_OXIDE), hv_x0 - 0.5, bars_y0, hv_x1 + 0.5, bars_y1)
+# Cover the cascode and its gate lane with one thick-oxide region
+rect(side, THICK_OXIDE, hv_x0 - 1.6, hv_y0 - 0.6, hv_x1 + 0.52, hv_y1 + 0.6)
 
+# Draw the lv strips: VSS on Metal1 into the spine, mid up to Metal2 into the bus
+# The two nets keep to different layers where they run side by side, and the mid strips stay off Metal3
+# under the gate plate, to hold down the mid node's wiring to VSS and to the gate.
+for y0 in segment_y:
+    for index in range(segment_fingers + 1):
+        y = strip_y(y0, lv_pitch, index)
+        if index % 2 == 0:
+            rect(side, METAL[1], spine, y - 0.13, lv_x1, y + 0.13)
+            continue
+        rect(side, METAL[1], lv_x0, y - 0.13, lv_x1, y + 0.13)
+        rect(side, METAL[2], lv_x0, y - 0.15, bus_x0, y + 0.15)
+        cuts(side, VIA[1], lv_x0 + 0.05, y - CUT / 2, lv_x1 - 0.05, y + CUT / 2)
 
-def segment(x0, fingers, pitch, height, strip, lower_net_on_odd):
-    """Source and drain strips, the two Metal2/Metal3 bands of each row and the gate bars between rows."""
-    centers = [x0 + 0.15 + index * pitch for index in range(fingers + 1)]
-    for y in row_y:
-        lower = (y + 0.1, y + height / 2 - 0.15)
-        upper = (y + height / 2 + 0.15, y + height - 0.1)
-        for index, center in enumerate(centers):
-            rect(metal(1), center - strip / 2, y, center + strip / 2, y + height)
-            band = lower if (index % 2 == 1) == lower_net_on_odd else upper
-            cut_array(layer((VIA[1], 0)), VIA_SIZE, VIA1_SPACE, center - VIA_SIZE / 2, band[0] + 0.05,
-                      center + VIA_SIZE / 2, band[1] - 0.05)
-    tops = [y + height for y in row_y]
-    gaps = list(zip([row_y[0] - row_gap] + tops, row_y + [tops[-1] + row_gap]))
-    poly_x0, poly_x1 = x0 + 0.34, centers[-1] - 0.19
-    for low, high in gaps:
-        rect(layer(GATPOLY), poly_x0, low + 0.18, poly_x1, high - 0.18)
-        cut_array(layer(CONT), CONTACT, CONTACT_SPACE, poly_x0 + 0.07, low + 0.30, poly_x1 - 0.07, high - 0.30)
-    return centers, gaps
+# Draw the hv strips: drain on Metal1 into the drain bus, mid up to Metal2 into the bus
+for index in range(hv_fingers + 1):
+    y = strip_y(hv_y0, hv_pitch, index)
+    if index % 2 == 1:
+        rect(side, METAL[1], hv_x0, y - 0.35, drain_x0, y + 0.35)
+        continue
+    rect(side, METAL[1], hv_x0, y - 0.15, hv_x1, y + 0.15)
+    rect(side, METAL[2], hv_x0 - 1.21, y - 0.20, hv_x1, y + 0.20)
+    cuts(side, VIA[1], hv_x0 + 0.05, y - CUT / 2, hv_x1 - 0.05, y + CUT / 2)
 
+# Join the mid strips of both devices with the Metal2 bus
+rect(side, METAL[2], bus_x0, lv_y0, hv_x0 - 1.21, lv_y1)
 
-# Draw the hv cascode: outer strips on mid below, odd strips on the drain above
-hv_centers, hv_gaps = segment(hv_x0, hv_row, hv_pitch, hv_height, 0.40, lower_net_on_odd=False)
+# Contact the lv gates in the lane beside each segment, on one Metal1 strap along the column
+for y0 in segment_y:
+    rect(side, GATPOLY, lv_x1 + 0.18, y0 + 0.34, lv_x1 + 0.60, y0 + segment_fingers * lv_pitch - 0.04)
+    cuts(side, CONT, lv_x1 + 0.30, y0 + 0.40, lv_x1 + 0.46, y0 + segment_fingers * lv_pitch - 0.10, 0.16, 0.18, 0.18)
+rect(side, METAL[1], lv_x1 + 0.25, lv_y0 - segment_gap + 0.2, lv_x1 + 0.55, lv_y1 + segment_gap - 0.2)
 
-# Draw the lv switch: odd strips on mid below, outer strips on VSS above
-lv_centers, lv_gaps = segment(lv_x0, lv_row, lv_pitch, lv_height, 0.26, lower_net_on_odd=True)
-
-# Strap each row's bands on Metal2 and Metal3 and bridge the lower ones to the mid column
-for y in row_y:
-    via_stack(2, 3, hv_x0, y + 0.1, hv_x1, y + hv_height / 2 - 0.15)
-    via_stack(2, 3, hv_x0, y + hv_height / 2 + 0.15, hv_x1, y + hv_height - 0.1)
-    via_stack(2, 3, lv_x0, y + 0.1, lv_x1, y + lv_height / 2 - 0.15)
-    via_stack(2, 3, lv_x0, y + lv_height / 2 + 0.15, lv_x1, y + lv_height - 0.1)
+# Raise the gate strap to the TopMetal1 gate plate in the gaps between segments and at both ends
+# The posts stand where no mid strip crosses the lane, and the plate keeps to TopMetal1 with nothing below
+# it on Metal4 and Metal5, so that the gate gains little wiring to the mid node and to VSS.
+post_span = segment_gap - 0.32
+post_y = [y - segment_gap + 0.16 for y in segment_y] + [lv_y1 + 0.16]
+for y in post_y:
+    rect(side, METAL[1], lv_x0, y + 0.04, lv_x1 + 0.55, y + post_span - 0.04)
     for level in (2, 3):
-        rect(metal(level), hv_x1, y + 0.1, mid_x1, y + hv_height / 2 - 0.15)
-        rect(metal(level), mid_x0, y + 0.1, lv_x0, y + lv_height / 2 - 0.15)
+        rect(side, METAL[level], lv_x0, y + 0.04, lv_x1 + 0.55, y + post_span - 0.04)
+    for level in (1, 2, 3):
+        cuts(side, VIA[level], gate_x0 + 0.05, y + 0.09, lv_x1 + 0.50, y + post_span - 0.09,
+             space_x=CUT_ARRAY_SPACE, space_y=CUT_SPACE)
+    stack(side, 4, 5, gate_x0, y + 0.04, gate_x1, y + post_span - 0.04)
+    cuts(side, VIA[5], gate_x0 + TOP_ENCLOSURE, y + 0.14, gate_x1 - 0.1, y + post_span - 0.14, TOP_CUT, TOP_CUT,
+         TOP_CUT)
+rect(side, METAL[6], gate_x0, post_y[0] - 0.5, gate_x0 + gate_top, cell_y1)
 
-# Join the mid bands of all rows
-via_stack(2, 3, mid_x0, rows_y0, mid_x1, rows_y1)
+# Contact the hv gates in the lane beside the bus, with posts up to the VCAS plate between the mid strips
+rect(side, GATPOLY, hv_x0 - 1.08, hv_y0 + 0.34, hv_x0 - 0.18, hv_y0 + hv_fingers * hv_pitch - 0.04)
+for offset in (0.46, 0.80):
+    cuts(side, CONT, hv_x0 - offset, hv_y0 + 0.40, hv_x0 - offset + 0.16, hv_y0 + hv_fingers * hv_pitch - 0.10,
+         0.16, 0.18, 0.18)
+rect(side, METAL[1], hv_x0 - 1.03, hv_y0 + 0.34, hv_x0 - 0.23, hv_y0 + hv_fingers * hv_pitch - 0.04)
+for index in range(1, hv_fingers, 2):
+    y = strip_y(hv_y0, hv_pitch, index)
+    for level in (2, 3):
+        rect(side, METAL[level], hv_x0 - 1.0, y - 0.31, hv_x0 - 0.30, y + 0.31)
+    for level in (1, 2, 3):
+        cuts(side, VIA[level], hv_x0 - 0.95, y - 0.30, hv_x0 - 0.35, y + 0.30, space_y=CUT_SPACE)
+stack(side, 4, 5, vcas_x0, lv_y0, hv_x0 - 0.23, lv_y1)
 
-# Split the drain plate into strips, since metal wider than 30 um would need slits
-strips = math.ceil(hv_span / plate_strip)
-strip_width = (hv_span - (strips - 1) * plate_gap) / strips
-for index in range(strips):
-    x0 = hv_x0 + index * (strip_width + plate_gap)
-    via_stack(4, 6, x0, rows_y0, x0 + strip_width, rows_y1)
-    for y in row_y:
-        cut_array(layer((VIA[3], 0)), VIA_SIZE, via_pitch - VIA_SIZE, x0 + 0.06, y + hv_height / 2 + 0.21,
-                  x0 + strip_width - 0.06, y + hv_height - 0.16)
+# Stack the drain bus on Metal1 to Metal3
+stack(side, 1, 3, drain_x0, hv_y0, edge_x, hv_y1)
 
-# Cover the lv column and the outer taps with the VSS plate
-via_stack(4, 6, lv_x0, 0.0, tap_x1, cell_y1)
-for y in row_y:
-    cut_array(layer((VIA[3], 0)), VIA_SIZE, via_pitch - VIA_SIZE, lv_x0 + 0.06, y + lv_height / 2 + 0.21,
-              lv_x1 - 0.06, y + lv_height - 0.16)
+# Tie the substrate in the spine and raise VSS there to TopMetal1
+spine_tap = variant("ptap1", w="1u", l=f"{lv_span:.3f}u")
+side.insert(pya.DCellInstArray(spine_tap.cell_index(), pya.DTrans(pya.DVector(spine - 1.8, lv_y0))))
+stack(side, 1, 5, 0.0, lv_y0, spine, lv_y1, inset=0.11)
+rect(side, METAL[6], 0.0, lv_y0, gate_x0 - GATE_TOP_SPACE, lv_y1)
+cuts(side, VIA[5], TOP_ENCLOSURE, lv_y0 + TOP_ENCLOSURE, gate_x0 - GATE_TOP_SPACE - TOP_ENCLOSURE,
+     lv_y1 - TOP_ENCLOSURE,
+     TOP_CUT, TOP_CUT, TOP_CUT)
 
-# Run the hv gate bars to the VCAS bus on the axis and the lv ones to the outer gate bus
-for low, high in hv_gaps:
-    via_stack(1, 2, hv_x0 + 0.34, low + 0.25, hv_centers[-1] - 0.19, high - 0.25)
-    rect(metal(2), 0.0, low + 0.25, hv_x0 + 0.34, high - 0.25)
-for low, high in lv_gaps:
-    via_stack(1, 2, lv_x0 + 0.34, low + 0.25, gate_x1, high - 0.25)
-rect(metal(2), -vcas_bus / 2, bars_y0 + 0.25, vcas_bus / 2, bars_y1 - 0.25, both=False)
-rect(metal(1), gate_x0, bars_y0 + 0.25, gate_x1, bars_y1 - 0.25)
-rect(metal(2), gate_x0, bars_y0 + 0.25, gate_x1, bars_y1 - 0.25)
+# Decouple VCAS with MIM over the bus and the cascode, the VCAS plate below on Metal5
+column_mim = (edge_x - 0.6 - mim_x0, lv_y1 - 0.6 - (decap_y1 + 0.6))
+rect(side, METAL[5], vcas_x0, decap_y1 - 0.6, edge_x, lv_y1)
+column_cap = variant("cmim", w=f"{column_mim[0]:.3f}u", l=f"{column_mim[1]:.3f}u")
+side.insert(pya.DCellInstArray(column_cap.cell_index(), pya.DTrans(pya.DVector(mim_x0, decap_y1 + 0.6))))
+column_plate = top_plate(column_cap, mim_x0, decap_y1 + 0.6)
 
-# Ring both sides with substrate taps
-row_tap = variant("ptap1", w=f"{2 * tap_x1:.3f}u", l=f"{tap_width}u")
-column_tap = variant("ptap1", w=f"{tap_width}u", l=f"{tap_top_y0 - tap_width - 0.8:.3f}u")
-place(row_tap, -tap_x1, 0.0, both=False)
-place(row_tap, -tap_x1, tap_top_y0, both=False)
-place(column_tap, tap_x0, tap_width + 0.4)
-place(column_tap, -tap_width / 2, tap_width + 0.4, both=False)
-rect(metal(1), -tap_x1, 0.0, tap_x1, tap_width, both=False)
-rect(metal(1), -tap_x1, tap_top_y0, tap_x1, cell_y1, both=False)
-rect(metal(1), tap_x0, 0.0, tap_x1, cell_y1)
-rect(metal(1), -tap_width / 2, 0.0, tap_width / 2, cell_y1, both=False)
+# Fill the decoupling row below the devices, their top plates joined to the spine
+x = 1.5
+for width, height in decap_blocks:
+    block = variant("cmim", w=f"{width:.3f}u", l=f"{height:.3f}u")
+    side.insert(pya.DCellInstArray(block.cell_index(), pya.DTrans(pya.DVector(x, 0.6))))
+    plate = top_plate(block, x, 0.6)
+    rect(side, METAL[5], x - 0.6, 0.0, x + width + 0.6, decap_y1)
+    rect(side, METAL[6], plate.left, plate.bottom, plate.right, decap_y1 + 2.0)
+    x += width + 3.0
+rect(side, METAL[5], 0.0, decap_y1 - 1.6, edge_x, decap_y1)
+rect(side, METAL[6], 0.0, decap_y1 + 0.4, gate_x0 - GATE_TOP_SPACE, lv_y0)
+rect(side, METAL[6], 0.0, decap_y1 + 0.4, column_plate.right, decap_y1 + 2.6)
 
-# Tie the outer taps up to the VSS plate
-via_stack(1, 3, tap_x0, tap_width + 0.4, tap_x1, tap_top_y0 - 0.4)
-cut_array(layer((VIA[3], 0)), VIA_SIZE, via_pitch - VIA_SIZE, tap_x0 + 0.06, tap_width + 0.46,
-          tap_x1 - 0.06, tap_top_y0 - 0.46)
+# Mirror the side about the axis
+top.insert(pya.DCellInstArray(side.cell_index(), pya.DTrans()))
+top.insert(pya.DCellInstArray(side.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(0, 0))))
+axis_tap = variant("ptap1", w="1u", l=f"{lv_span:.3f}u")
+top.insert(pya.DCellInstArray(axis_tap.cell_index(), pya.DTrans(pya.DVector(-0.5, lv_y0))))
 
 # Label the ports and the mid nets
-middle = (rows_y0 + rows_y1) / 2
-for side, suffix in ((-1, "P"), (1, "N")):
-    label(6, f"DRAIN_{suffix}", side * (hv_x0 + strip_width / 2), middle)
-    label(2, f"GATE_{suffix}", side * (gate_x0 + gate_x1) / 2, middle)
-    label(3, f"mid_{suffix.lower()}", side * (mid_x0 + mid_x1) / 2, middle)
-    label(6, "VSS", side * (tap_x0 + tap_x1) / 2, middle)
-label(2, "VCAS", 0.0, middle)
+middle = (hv_y0 + hv_y1) / 2
+for sign, suffix in ((-1, "P"), (1, "N")):
+    label(METAL[3], f"DRAIN_{suffix}", sign * (drain_x0 + edge_x) / 2, middle)
+    label(METAL[6], f"GATE_{suffix}", sign * (gate_x0 + gate_top / 2), cell_y1 - 1.0)
+    label(METAL[2], f"mid_{suffix.lower()}", sign * (bus_x0 + hv_x0 - 1.21) / 2, middle)
+label(METAL[6], "VSS", 0.0, middle)
+label(METAL[5], "VCAS", 0.0, decap_y1 - 0.8)
 
-ly.write(out)
-print(f"efpa_switch: {2 * tap_x1:.2f} x {cell_y1:.2f} um, written to {out}")
+layout.write(out)
+print(f"efpa_switch: {2 * edge_x:.2f} x {cell_y1:.2f} um, MIM over each cascode {column_mim[0]:.2f} x "
+      f"{column_mim[1]:.2f} um, written to {out}")

@@ -26,9 +26,11 @@ LAYOUT_EXTRACTED := $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
 
 .PHONY: extracted
 
-# Extract each cell with Magic and gather its fingers into multiplied instances
+# Extract each cell with Magic, count its power path and gather its fingers into multiplied instances
+# with the counted resistance in series at its pins
 extracted: $(LAYOUT_EXTRACTED)
 
-build/extracted/%.merged.spice: build/layout/%.gds spice/%.sp | $(VENV)/installed
+build/extracted/%.merged.spice: build/layout/%.gds spice/%.sp efpa/power_path.py efpa/extracted.py | $(VENV)/installed
 	signoff extract layout/extract.toml $*
-	$(PYTHON) -m efpa.extracted build/extracted/$*.spice $@
+	$(PYTHON) -m efpa.power_path build/layout/$*.gds --resistors build/extracted/$*.counted
+	$(PYTHON) -m efpa.extracted build/extracted/$*.spice $@ --resistors build/extracted/$*.counted

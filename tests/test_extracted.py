@@ -48,3 +48,50 @@ def test_garbled_netlists_fail():
         extracted.merge(FLAT.replace(".ends cell\n", ""))
     with pytest.raises(ValueError):
         extracted.merge("* empty\n.subckt cell A\n.ends cell\n")
+
+
+MERGED = """* cell, gathered
+.subckt cell DRAIN_P GATE_P VSS
+X0 mid_p GATE_P VSS VSS sg13_lv_nmos l=0.13u w=2u m=10
+X1 VSS GATE_P mid_p VSS sg13_lv_nmos l=0.13u w=2u m=10
+X2 DRAIN_P VCAS mid_p VSS sg13_hv_nmos l=0.45u w=10u m=99
+X3 VSS VCAS cap_cmim l=90u w=13.6u
+Cw0 DRAIN_P mid_p 1e-15
+.ends cell
+"""
+COUNTED = """DRAIN_P sg13_hv_nmos DRAIN_P 0.02 drain_p
+mid_p sg13_hv_nmos DRAIN_P 0.07 mid_p
+VSS sg13_lv_nmos GATE_P 0.04 vss_p
+GATE_P sg13_lv_nmos GATE_P 0.6 gate_p
+"""
+
+
+def test_counted_parts_sit_between_pin_and_devices():
+    result = extracted.add_resistors(MERGED, COUNTED)
+    print("\n" + result)
+    lines = result.splitlines()
+    assert "X0 mid_p counted_gate_p counted_vss_p VSS sg13_lv_nmos l=0.13u w=2u m=10" in lines
+    assert "X1 counted_vss_p counted_gate_p mid_p VSS sg13_lv_nmos l=0.13u w=2u m=10" in lines
+    assert "X2 counted_drain_p VCAS counted_mid_p VSS sg13_hv_nmos l=0.45u w=10u m=99" in lines
+    # the capacitor, the wiring and the bulk stay where they were
+    assert "X3 VSS VCAS cap_cmim l=90u w=13.6u" in lines
+    assert "Cw0 DRAIN_P mid_p 1e-15" in lines
+    assert "Rcount_drain_p DRAIN_P counted_drain_p 0.02" in lines
+    assert "Rcount_mid_p mid_p counted_mid_p 0.07" in lines
+    assert "Rcount_gate_p GATE_P counted_gate_p 0.6" in lines
+    index = lines.index("Rcount_vss_p VSS counted_vss_p 0.04")
+    assert "counted metal and via resistance from efpa/power_path.py" in lines[index - 1]
+    assert lines[-1] == ".ends cell"
+
+
+def test_counted_parts_that_do_not_fit_fail():
+    with pytest.raises(ValueError):
+        extracted.add_resistors(MERGED, "DRAIN_N sg13_hv_nmos DRAIN_N 0.02 drain_n\n")
+    with pytest.raises(ValueError):
+        extracted.add_resistors(MERGED, "DRAIN_P sg13_hv_nmos DRAIN_P\n")
+    with pytest.raises(ValueError):
+        extracted.add_resistors(MERGED, "DRAIN_P sg13_hv_nmos DRAIN_P -0.1 drain_p\n")
+    with pytest.raises(ValueError):
+        extracted.add_resistors(MERGED, "\n")
+    with pytest.raises(ValueError):
+        extracted.add_resistors(MERGED.replace(".ends cell\n", ""), COUNTED)
