@@ -278,6 +278,117 @@ failing case.
      - The passives test at typ, bcs and wcs, rows pout and power (pa), and
        ``make model-records``.
 
+Review of the closed specification
+----------------------------------
+
+R25 to R38 were found by reading the revision that closed the specification
+(netlists, benches, sign-off configurations, the switch layout and the
+documents) and by small decks of the reviewers' own. The figures in the
+failing cases are theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - At ff_hot, with the RF clock stopped while running and EN high, the
+       input stage's cross-coupling held GATE_P high for about 2 ns. The
+       drain then rang to 3.82 V and the mid nodes to 1.39 V.
+     - serious
+     - R25_FIX
+     - R25_COVER
+   * - R26
+     - The drawn switch's metal path added about 0.21 ohm a side that no
+       simulation saw, and its lv Metal1 strips carried 0.73 mA against the
+       kit's 0.36 mA.
+     - serious
+     - R26_FIX
+     - R26_COVER
+   * - R27
+     - Power-added efficiency was divided by the drain supply alone.
+     - serious
+     - pa counts it over both supplies and prints the VDD_PA and VDD_DRV
+       currents.
+     - Stretch row pae and the printed currents (pa, every corner).
+   * - R28
+     - VCAS swung 1.62 to 1.87 V while running at ff_hot, fed through 5 ohm,
+       and the lv drain peak follows it.
+     - serious
+     - R28_FIX
+     - R28_COVER
+   * - R29
+     - The switch gate's edge and loss left out the gate path's resistance,
+       and no row held the edge through the real chain.
+     - minor
+     - R29_FIX
+     - R29_COVER
+   * - R30
+     - The mismatch bench probed both drains at once, so a step on one side
+       read on both, and its gates came from ideal pulses.
+     - minor
+     - Each side's step is probed with the other drain shorted for AC, and
+       the gates come from the driver, whose devices take their own
+       mismatch draws.
+     - Rows mismatch_sides and mismatch_bank (8 samples), and
+       ``tests/test_mismatch_probe.py`` (10 fF on one drain reads 10 fF
+       there and nothing on the other, on either side).
+   * - R31
+     - One 19 kohm resistor biased all the off plates of a bit, so bit 3
+       settled in 7 to 8 ns against the 7.5 ns that a code is held, and the
+       kit's SOA warnings were off.
+     - minor
+     - R31_FIX
+     - R31_COVER
+   * - R32
+     - The detector netlist carried the latch's initial conditions, so no
+       bench saw its power-up state.
+     - minor
+     - The latch is cleared by RST_N, and each bench sets its own start.
+       The drawn detector's wire loads come with its layout.
+     - The detector test (``tests/test_detector.py``), pa and the idle
+       bench. The loads are open until the detector is drawn.
+   * - R33
+     - The test procedure timed the search from RST_N, the drain rating
+       differed between documents, and ratings, pin tolerances, the
+       power-up order and load mismatch were not backed by runs.
+     - minor
+     - R33_FIX
+     - R33_COVER
+   * - R34
+     - The straps from the switch to the boundary pins sit in no cell's
+       count.
+     - serious
+     - R34_FIX
+     - R34_COVER
+   * - R35
+     - Swapped CODE bits between the logic and the bank pass every check
+       that joins them by port name.
+     - serious
+     - Open until the macro is assembled with the routed logic.
+     - Pending (the assembly).
+   * - R36
+     - 0.05 ohm a side cannot be drawn, since contacts and Via1 alone take
+       about 0.12 ohm.
+     - serious
+     - The budget is 0.15 ohm a side from pin to pin.
+     - R36_COVER
+   * - R37
+     - The driver's output stage is held by its edge row, so a larger switch
+       for output power raises the total power.
+     - serious
+     - R37_FIX
+     - R37_COVER
+   * - R38
+     - New benches would take CI past 30 minutes.
+     - serious
+     - R38_FIX
+     - The CI wall time that ``.ci/run`` prints.
+
 Found while the first cut was built
 -----------------------------------
 
