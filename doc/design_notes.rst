@@ -290,3 +290,53 @@ STROBE rises. **Fix.** TRIM_CLK is rated and timed at 166 MHz, where setup
 is met by 0.26 ns and hold by 0.11 ns. Taking COMP one edge later would
 keep 200 MHz but give each bit three cycles, beyond the 10-cycle budget of
 the search.
+
+VCAS swung by a third of a volt from a real bias source
+-------------------------------------------------------
+
+**Seen.** With VCAS fed through 200 ohm, the source impedance that the
+datasheet allows, the pa bench on the previous switch showed VCAS swinging
+317 mV at tt and 354 mV at ss_hot, and 13.12 dBm at ss_hot against 13.29 dBm
+through 5 ohm (pa and the model bench's core run, extracted core). **Cause.**
+Each cascode gate takes back the charge of its mid node at every edge, and
+the two sides' kicks add at 2f0. **Fix.** About 20 pF of cap_cmim from VCAS
+to VSS inside the switch cell. A copy of the switch bench at ff_hot through
+200 ohm then gave 1.735 to 1.827 V against 1.547 to 1.905 V without it, and pa
+gives a 53 mV swing at tt and ss_hot.
+
+The switch gate's edge through the real chain
+---------------------------------------------
+
+**Seen.** The output stage meets its 40 ps edge at ss_hot in its own bench
+(39.1 ps), but the whole amplifier gave 44.2 ps at ss_hot on the same
+layout (pa, row gate_edge). **Cause.** The stage's own bench drives it from
+copies of the PRE stage whose inputs rise in 40 ps. In the chain the PRE
+stage is driven by stage 6, whose PMOS is kept narrow to set the switch's
+duty, so F rises in 95 ps at ss_hot, PRE falls in 62 ps and the gate rises
+late and slowly. The duty that this sets is also shorter at the slow corners
+than at tt. **Fix.** FIX_GATE_EDGE
+
+The bank's plate bias trades settling for loss
+----------------------------------------------
+
+**Seen.** One 19 kohm resistor biased all eight off plates of bit 3, so its
+plates had reached only 0.44 V ten ns after a code change at ss_hot, beyond
+the 7.5 ns that a trial code is held. **Cause.** The resistor's time
+constant grows with the units it serves. **Fix.** Each bit has its own rppd
+sized to 10 kohm a unit, and the level shifter's output is buffered, so
+every plate settles within 2% in 4.3 ns at ss_hot (row plate_settle,
+configuration efpa_trim_bank). The resistors load the drain with about
+1 kohm at code 0, where the bank's Q falls from about 10 to 3.5 on the
+extracted bank, and an on unit draws 90 uA from VDD_PA. Settling time and
+this loss trade one for one, because both follow the same resistor and
+plate capacitance. BANK_TRADE
+
+The switch's Metal1 strips carried twice their rated current
+------------------------------------------------------------
+
+**Seen.** Counted from the drawn switch, each 0.26 um Metal1 strip of the lv
+device carried 0.73 mA of DC at ff_hot against the kit's 0.36 mA (Process
+Specification, Table 2.15, 11 years at 105 C), and the metal path added
+about 0.21 ohm a side that no simulation saw. **Cause.** Ten-micron fingers
+carried each strip's whole current along the strip to one band of vias, and
+the extraction is capacitance only. **Fix.** SWITCH_FIX
