@@ -67,20 +67,80 @@ xddn5p BD5_N BD4_N VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
 xddn5n BD5_N BD4_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xdsn1 DET BD2_N DS_N VSS sg13_lv_nmos w=2u l=0.13u
 xdsn2 DS_N BD5_N VSS VSS sg13_lv_nmos w=2u l=0.13u
-* Once RUN starts to fall, these weak pull-downs move B low and RUN falls the rest of the way.
-xdhp B_P RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xdhn B_N RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* While RUN is low or after a time-out, these pull-downs hold a clock-less B low.
+xdhp B_P KENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+xdhn B_N KENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * 25 kohm and 150 fF: 3.8 ns, so DET rises about 0.12 V between edges
 xrdet VDD_DRV DET VSS rppd w=0.5u l=48u
 xcdet DET VSS cap_cmim w=10u l=10u
+
+* gate-high limit
+* Each side's timer T charges through Rt while B is high and is cleared at once when B falls. When B
+* stays high too long, ARM falls, stage 3 holds C high and that switch gate falls, whatever phase the
+* clock stopped at. TI trips below the resting level of a clock-less B, so a chain left near mid-rail
+* is released too. A side that has timed out (TX low) stops both timers from clearing, pulls the other
+* one up, pulls both B low and pulls DET up, so both gates stay low until RUN falls, and the input
+* drifting back through its trip point cannot start another pulse. RUN low clears the timers, and
+* returning edges restart the driver through the detector.
+xlpip TI_P B_P VDD_DRV VDD_DRV sg13_lv_pmos w=2u l=0.13u
+xlpin TI_P B_P VSS VSS sg13_lv_nmos w=4u l=0.13u
+xlpc TR_P TI_P VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u
+* Rt*Ct trips on B high for about 290 ps at ff_hot and 450 ps at ss_cold, against 208 ps in operation
+xlpr TR_P T_P VSS rppd w=0.5u l=10u
+xlpt T_P VSS cap_cmim w=2u l=2u
+* clears T within one low half period at ss_cold, against the keeper and the other side's pull-up
+xlpd T_P TI_P TS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xlpx T_P TX_N DU VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xlpop TX_P T_P VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xlpon TX_P T_P VSS VSS sg13_lv_nmos w=1u l=0.13u
+xlpk T_P TX_P VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xlnip TI_N B_N VDD_DRV VDD_DRV sg13_lv_pmos w=2u l=0.13u
+xlnin TI_N B_N VSS VSS sg13_lv_nmos w=4u l=0.13u
+xlnc TR_N TI_N VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u
+xlnr TR_N T_N VSS rppd w=0.5u l=10u
+xlnt T_N VSS cap_cmim w=2u l=2u
+xlnd T_N TI_N TS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xlnx T_N TX_P DU VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xlnop TX_N T_N VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xlnon TX_N T_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+xlnk T_N TX_N VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
+
+* timers cleared while neither side has timed out, or while RUN is low
+xlcp TS TX_P TC VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xlcn TC TX_N VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xlcr TS RUNB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+
+* ARM = RUN and not T, each side
+* PMOS-heavy, so the threshold on T falls as a share of VDD_DRV at the slow corners, where Rt*Ct is largest
+xlpar AR_P RUNB VDD_DRV VDD_DRV sg13_lv_pmos w=16u l=0.13u ng=4
+xlpat ARM_P T_P AR_P VDD_DRV sg13_lv_pmos w=16u l=0.13u ng=4
+xlpnt ARM_P T_P VSS VSS sg13_lv_nmos w=4u l=0.13u
+xlpnr ARM_P RUNB VSS VSS sg13_lv_nmos w=4u l=0.13u
+xlnar AR_N RUNB VDD_DRV VDD_DRV sg13_lv_pmos w=16u l=0.13u ng=4
+xlnat ARM_N T_N AR_N VDD_DRV sg13_lv_pmos w=16u l=0.13u ng=4
+xlnnt ARM_N T_N VSS VSS sg13_lv_nmos w=4u l=0.13u
+xlnnr ARM_N RUNB VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* KEN = ARM_P and ARM_N
+xlkp1 KENB ARM_P VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u
+xlkp2 KENB ARM_N VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u
+xlkn1 KENB ARM_P KS VSS sg13_lv_nmos w=4u l=0.13u
+xlkn2 KS ARM_N VSS VSS sg13_lv_nmos w=4u l=0.13u
+xlkip KEN KENB VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u
+xlkin KEN KENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* DET pull-up after a time-out while RUN is high
+xldr DU RUNB VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u
+xldp DET TX_P DU VDD_DRV sg13_lv_pmos w=2u l=0.13u
+xldn DET TX_N DU VDD_DRV sg13_lv_pmos w=2u l=0.13u
 
 * RUN = EN and not DET
 xrnp1 RN1 ENB VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u ng=2
 xrnp2 RUN DET RN1 VDD_DRV sg13_lv_pmos w=4u l=0.13u ng=2
 xrnn1 RUN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 xrnn2 RUN DET VSS VSS sg13_lv_nmos w=1u l=0.13u
-xrbp RUNB RUN VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
-xrbn RUNB RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xrbp RUNB RUN VDD_DRV VDD_DRV sg13_lv_pmos w=4u l=0.13u
+xrbn RUNB RUN VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * clock present, to the trim logic
 xokp RF_OK RUNB VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
@@ -101,10 +161,10 @@ xs1pu A_P EN VDD_DRV VDD_DRV sg13_lv_pmos w=0.5u l=0.13u
 xs2pp B_P A_P VDD_DRV VDD_DRV sg13_lv_pmos w=14u l=0.13u ng=4
 xs2pn B_P A_P VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=2
 xs3pp C_P B_P VDD_DRV VDD_DRV sg13_lv_pmos w=24u l=0.13u ng=8
-xs3pr C_P RUN VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xs3pr C_P ARM_P VDD_DRV VDD_DRV sg13_lv_pmos w=16u l=0.13u ng=4
 * NMOS stack twice the inverter width, so the fall matches stage 3 without the gating
 xs3pn C_P B_P S3_P VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xs3ps S3_P RUN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xs3ps S3_P ARM_P VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xs4pp D_P C_P VDD_DRV VDD_DRV sg13_lv_pmos w=42u l=0.13u ng=14
 xs4pn D_P C_P VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 xs5pp E_P D_P VDD_DRV VDD_DRV sg13_lv_pmos w=96u l=0.13u ng=24
@@ -128,10 +188,10 @@ xs1nu A_N EN VDD_DRV VDD_DRV sg13_lv_pmos w=0.5u l=0.13u
 xs2np B_N A_N VDD_DRV VDD_DRV sg13_lv_pmos w=14u l=0.13u ng=4
 xs2nn B_N A_N VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=2
 xs3np C_N B_N VDD_DRV VDD_DRV sg13_lv_pmos w=24u l=0.13u ng=8
-xs3nr C_N RUN VDD_DRV VDD_DRV sg13_lv_pmos w=1u l=0.13u
+xs3nr C_N ARM_N VDD_DRV VDD_DRV sg13_lv_pmos w=16u l=0.13u ng=4
 * NMOS stack twice the inverter width, so the fall matches stage 3 without the gating
 xs3nn C_N B_N S3_N VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xs3ns S3_N RUN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xs3ns S3_N ARM_N VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xs4np D_N C_N VDD_DRV VDD_DRV sg13_lv_pmos w=42u l=0.13u ng=14
 xs4nn D_N C_N VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 xs5np E_N D_N VDD_DRV VDD_DRV sg13_lv_pmos w=96u l=0.13u ng=24
@@ -144,14 +204,14 @@ xs7nn PRE_N F_N VSS VSS sg13_lv_nmos w=152u l=0.13u ng=38
 * cross-coupling of D_P and D_N
 * The tristates are off while RUN is low, so that the sides do not fight while both are held.
 * Stacked, they have about a seventh of the stage-4 drive: enough to pull the phases together, too little to set the edges.
-xkpe1 KP1 RUNB VDD_DRV VDD_DRV sg13_lv_pmos w=12u l=0.13u ng=4
+xkpe1 KP1 KENB VDD_DRV VDD_DRV sg13_lv_pmos w=12u l=0.13u ng=4
 xkpp D_N D_P KP1 VDD_DRV sg13_lv_pmos w=12u l=0.13u ng=4
 xkpn D_N D_P KP2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
-xkpe2 KP2 RUN VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
-xkne1 KN1 RUNB VDD_DRV VDD_DRV sg13_lv_pmos w=12u l=0.13u ng=4
+xkpe2 KP2 KEN VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
+xkne1 KN1 KENB VDD_DRV VDD_DRV sg13_lv_pmos w=12u l=0.13u ng=4
 xknp D_P D_N KN1 VDD_DRV sg13_lv_pmos w=12u l=0.13u ng=4
 xknn D_P D_N KN2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
-xkne2 KN2 RUN VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
+xkne2 KN2 KEN VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * estimated wire loads
 xwap A_P VSS cparasitic c=2f
