@@ -21,7 +21,7 @@ efpa mode bench: clock stopped at a zero crossing, restarted, EN dropped and rai
 vpa vdd_pa 0 {vdd}
 vdr vdd_drv 0 {vdrv}
 vcs vcas_src 0 {vcas}
-rcs vcas_src vcas 200
+rcs vcas_src vcas {rvcas}
 vts vth_src 0 {vth}
 rts vth_src vth 100
 
@@ -40,8 +40,11 @@ rc2 code2 0 100
 rc1 code1 0 100
 rc0 code0 0 100
 rsb strobe 0 100
+* reset pulsed at the start
+vrs rs_src 0 pwl(0 0 1n 0 1.05n {vdrv})
+rrs rs_src rst_n 100
 
-xdut rfin_p rfin_n en code3 code2 code1 code0 vcas vth strobe comp rf_ok drain_p drain_n vdd_pa vdd_drv 0 efpa_core
+xdut rfin_p rfin_n en rst_n code3 code2 code1 code0 vcas vth strobe comp rf_ok drain_p drain_n vdd_pa vdd_drv 0 efpa_core
 xtp vdd_pa drain_p efpa_tank
 xtn vdd_pa drain_n efpa_tank
 xbal drain_p drain_n out 0 efpa_balun

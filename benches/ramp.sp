@@ -17,7 +17,7 @@ vdr vdd_drv 0 pwl(0 0 {tdrv} 0 {tdrv+tramp} {vdrv})
 
 * VCAS ramps with VDD_PA, through the largest source impedance allowed
 vcs vcas_src 0 pwl(0 0 {tpa} 0 {tpa+tramp} {vcas})
-rcs vcas_src vcas 200
+rcs vcas_src vcas {rvcas}
 vts vth_src 0 {vth}
 rts vth_src vth 100
 
@@ -34,8 +34,10 @@ rc2 code2 0 100
 rc1 code1 0 100
 rc0 code0 0 100
 rsb strobe 0 100
+* reset held through power-up, as the test procedure holds it
+rrs rst_n 0 100
 
-xdut rfin_p rfin_n en code3 code2 code1 code0 vcas vth strobe comp rf_ok drain_p drain_n vdd_pa vdd_drv 0 efpa_core
+xdut rfin_p rfin_n en rst_n code3 code2 code1 code0 vcas vth strobe comp rf_ok drain_p drain_n vdd_pa vdd_drv 0 efpa_core
 xtp vdd_pa drain_p efpa_tank
 xtn vdd_pa drain_n efpa_tank
 xbal drain_p drain_n out 0 efpa_balun
