@@ -6,13 +6,13 @@ import pya
 # Device sizes in um, as in the schematic
 PMOS_WIDTH = 628.0
 PMOS_FINGERS = 157
-NMOS_WIDTH = 236.0
-NMOS_FINGERS = 59
+NMOS_WIDTH = 240.0
+NMOS_FINGERS = 60
 LENGTH = 0.13
 
 # Fingers in one row. The PMOS block must stay within 20 um of its tap (LU.a).
 PMOS_ROW_FINGERS = 79
-NMOS_ROW_FINGERS = 59
+NMOS_ROW_FINGERS = 60
 
 # Floorplan, in um
 ROW_PITCH = 5.0
