@@ -5,7 +5,7 @@ import pytest
 from efpa import network
 
 # f0 load per side, differential drive, from the typical run of this network
-LOAD_F0 = complex(11.38, 8.80)
+LOAD_F0 = complex(9.91, 10.87)
 
 
 @pytest.fixture(scope="module", params=["typ", "bcs", "wcs"])
