@@ -169,10 +169,10 @@ xs4pp D_P C_P VDD_DRV VDD_DRV sg13_lv_pmos w=42u l=0.13u ng=14
 xs4pn D_P C_P VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 xs5pp E_P D_P VDD_DRV VDD_DRV sg13_lv_pmos w=96u l=0.13u ng=24
 xs5pn E_P D_P VSS VSS sg13_lv_nmos w=44u l=0.13u ng=11
-* Stage 6 PMOS at 112 um delays the rise of F, so the switch gates stay high 51% of the period
-* with the PMOS-heavy output stage. A longer on-time raises the drain current and the total
-* power at tt, a shorter one costs output power at ss_hot.
-xs6pp F_P E_P VDD_DRV VDD_DRV sg13_lv_pmos w=112u l=0.13u ng=28
+* Stage 6 PMOS at 168 um sets the rise of F and so the switch gate's on-time. A narrower one
+* delays the gate most at the slow corners, where it cost 0.7 dB at ss_hot, so the drain current
+* is set by the balun's load instead.
+xs6pp F_P E_P VDD_DRV VDD_DRV sg13_lv_pmos w=168u l=0.13u ng=42
 xs6pn F_P E_P VSS VSS sg13_lv_nmos w=64u l=0.13u ng=16
 * PRE stage at fanout 1.6 into efpa_drv_out, since its fall edge sets the switch turn-on edge
 xs7pp PRE_P F_P VDD_DRV VDD_DRV sg13_lv_pmos w=328u l=0.13u ng=82
@@ -196,7 +196,7 @@ xs4np D_N C_N VDD_DRV VDD_DRV sg13_lv_pmos w=42u l=0.13u ng=14
 xs4nn D_N C_N VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 xs5np E_N D_N VDD_DRV VDD_DRV sg13_lv_pmos w=96u l=0.13u ng=24
 xs5nn E_N D_N VSS VSS sg13_lv_nmos w=44u l=0.13u ng=11
-xs6np F_N E_N VDD_DRV VDD_DRV sg13_lv_pmos w=112u l=0.13u ng=28
+xs6np F_N E_N VDD_DRV VDD_DRV sg13_lv_pmos w=168u l=0.13u ng=42
 xs6nn F_N E_N VSS VSS sg13_lv_nmos w=64u l=0.13u ng=16
 xs7np PRE_N F_N VDD_DRV VDD_DRV sg13_lv_pmos w=328u l=0.13u ng=82
 xs7nn PRE_N F_N VSS VSS sg13_lv_nmos w=152u l=0.13u ng=38
