@@ -82,7 +82,22 @@ Junction temperature                   -40 to 85 C
 Load                                   50 ohm at the balun output
 =====================================  ===========================================
 
-POWERUP_PLACEHOLDER
+Power-up
+--------
+
+You can apply VDD_DRV and VDD_PA in either order or together, with the RF
+clock on and EN high, as long as VCAS rises with VDD_PA or before it. The
+ramp bench of the sign-off powers the macro up in those three orders (2 ns
+ramps, VCAS with VDD_PA through 200 ohm) and holds the drain and the lv
+drain to row 4's 3.5 V and 1.32 V at every corner (rows ramp_drain_peak and
+ramp_lv_peak below). VCAS applied after VDD_PA was not simulated and is
+not allowed.
+
+The RF clock can stop and restart, and EN can fall, while the macro runs.
+The driver then holds both switch gates low within about one carrier period
+of the last edge, and the tank rings down within row 4 (rows
+mode_drain_peak and mode_lv_peak, from the mode bench, which stops the
+clock at a zero crossing and at a peak, restarts it and drops EN).
 
 Performance
 -----------
@@ -154,7 +169,9 @@ TRIM_DONE and TRIM_FAULT high, and a TRIM_FAULT with TRIM_DONE high does not
 reject a part. Code 0 is also the code with the lowest turn-on voltage at
 every corner, because each added unit of the bank raises it (trim_sweep,
 below). The operating point is tuned at code 0. The trim is worth little at
-this operating point: TRIM_GAIN_PLACEHOLDER A stored code is written back with CODE_IN and CODE_LOAD
+this operating point: at tt the drain efficiency is TRIM_GAIN after trim,
+against UNTRIMMED at the reset code 8 (pa, rows efficiency and
+efficiency_untrimmed). A stored code is written back with CODE_IN and CODE_LOAD
 and one TRIM_CLK rising edge, as the test procedure describes.
 
 The trim bank's step is 28.1 to 35.3 fF per side on its extracted layout

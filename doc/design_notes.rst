@@ -314,7 +314,13 @@ copies of the PRE stage whose inputs rise in 40 ps. In the chain the PRE
 stage is driven by stage 6, whose PMOS is kept narrow to set the switch's
 duty, so F rises in 95 ps at ss_hot, PRE falls in 62 ps and the gate rises
 late and slowly. The duty that this sets is also shorter at the slow corners
-than at tt. **Fix.** FIX_GATE_EDGE
+than at tt. **Fix.** Stage 6's PMOS went from 112 to 168 um, which
+lengthened the on-time at ss_hot and gave 0.7 dB there and 0.4 dB at tt
+(the model bench's core deck, 13.4 ns, extracted core), and the balun now
+presents a higher load (see "Margins" below). The edge itself still misses
+the 40 ps budget at the slow corners through the chain (45.9 ps at ss_hot,
+pa), because a stronger PRE stage costs total power at tt. Row gate_edge is
+pending with that figure.
 
 The bank's plate bias trades settling for loss
 ----------------------------------------------
@@ -329,7 +335,8 @@ configuration efpa_trim_bank). The resistors load the drain with about
 1 kohm at code 0, where the bank's Q falls from about 10 to 3.5 on the
 extracted bank, and an on unit draws 90 uA from VDD_PA. Settling time and
 this loss trade one for one, because both follow the same resistor and
-plate capacitance. BANK_TRADE
+plate capacitance. The trade was taken for the settling, which the search
+needs, at about 0.05 dB and 0.6 mW (pa, tt and ss_hot).
 
 The switch's Metal1 strips carried twice their rated current
 ------------------------------------------------------------
@@ -339,4 +346,54 @@ device carried 0.73 mA of DC at ff_hot against the kit's 0.36 mA (Process
 Specification, Table 2.15, 11 years at 105 C), and the metal path added
 about 0.21 ohm a side that no simulation saw. **Cause.** Ten-micron fingers
 carried each strip's whole current along the strip to one band of vias, and
-the extraction is capacitance only. **Fix.** SWITCH_FIX
+the extraction is capacitance only. **Fix.** The lv device is drawn as 180
+fingers of 4 um whose strips climb to Metal2 along their whole length,
+and ``efpa/power_path.py`` counts each drawn cell's path from its GDS with
+the Process Specification's Max values. ``make extracted`` puts that count
+in series at the cell's pins, so every simulation of the cell carries it.
+The switch counts 0.147 ohm a side with a worst density of 0.95 of the
+kit's limit (configuration efpa_switch). A first redraw with 2 um fingers
+met both with less effort but cost 0.3 dB at ss_hot, because short fingers
+add junction and wiring capacitance on the mid node (switch bench,
+schematic, ss_hot: 13.69, 13.52 and 13.38 dBm for 10, 4 and 2 um fingers).
+
+Row 1 fell below 13 dBm once the metal was counted
+--------------------------------------------------
+
+**Seen.** With the counted metal, the 2 um fingers, the bank's bias
+resistors and VCAS through 200 ohm, pa gave 12.68 dBm at ss_hot against
+the specification's 13 dBm, with 127.5 mW at tt. **Cause.** Each of these
+took 0.05 to 0.3 dB, and the old margin was 0.29 dB. **Fix.** Longer lv
+fingers (+0.14 dB), stage 6's wider PMOS for a longer on-time at the slow
+corners, and a balun secondary of 1.18 nH in place of 1.70 nH that presents
+49 - j6 ohm in place of 38 - j10 ohm between the drains, so the drains draw
+less at tt. pa then gives 13.09 dBm at ss_hot and 127.9 mW at tt. The
+project's margins (13.5 dBm, 127 mW) are missed and pending.
+
+A stopped clock held one switch gate high
+-----------------------------------------
+
+**Seen.** With the RF clock stopped while running at ff_hot and EN high,
+GATE_P stayed at 1.32 V for about 2 ns. The tank's current then rang the
+drain to 3.82 V and the mid nodes to 1.39 V, beyond row 4. **Cause.** With
+no edges the input stages rest near their trip points, or are held off
+them by the coupling capacitors when the clock stops at a peak, and the
+cross-coupling of the sides latches one chain high until the clock-loss
+detector drops RUN about 3 ns later. **Fix.** Each side's stage-2 output
+runs a timer that forces stage 3 off when the node stays high past about
+290 ps at ff_hot and 450 ps at ss_cold. A side that times out holds both
+sides off and pulls the clock-loss detector, so RUN falls and the gates
+stay low until edges return. The mode bench stops the clock at a zero
+crossing and at a peak, restarts it and drops EN in one run a corner.
+Its worst figures are a 3.37 V drain at ss_cold and a 1.29 V lv drain at
+ff_hot (signoff sim, extracted core).
+
+Both drains' probes read a step on one side
+-------------------------------------------
+
+**Seen.** The mismatch bench drove AC currents into both drains at once,
+so 10 fF added to one side alone read on both. **Cause.** The balun couples
+the drains. **Fix.** Each side's step is probed with the other drain shorted
+for AC by a capacitor that the bench switches between the runs.
+``tests/test_mismatch_probe.py`` reads 10.0 fF on the loaded side and 0.0 fF
+on the other, on either side.

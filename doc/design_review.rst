@@ -300,15 +300,30 @@ failing cases are theirs.
        input stage's cross-coupling held GATE_P high for about 2 ns. The
        drain then rang to 3.82 V and the mid nodes to 1.39 V.
      - serious
-     - R25_FIX
-     - R25_COVER
+     - Each side of the input stage has a timer on its stage-2 output that
+       forces stage 3 off when that node stays high past about 290 ps
+       (ff_hot) to 450 ps (ss_cold), against 208 ps in operation. A side
+       that times out holds both sides off and pulls the clock-loss
+       detector, so both gates stay low until edges return.
+     - Rows mode_drain_peak and mode_lv_peak (bench modes: the clock
+       stopped at a zero crossing and at a peak, restarted, EN dropped,
+       one run a corner with the kit's SOA warnings on) and ramp_drain_peak
+       and ramp_lv_peak (bench ramp: three supply orders), every corner.
    * - R26
      - The drawn switch's metal path added about 0.21 ohm a side that no
        simulation saw, and its lv Metal1 strips carried 0.73 mA against the
        kit's 0.36 mA.
      - serious
-     - R26_FIX
-     - R26_COVER
+     - The switch was redrawn with 4 um lv fingers whose strips climb to
+       Metal2 along their length, and ``efpa/power_path.py`` counts each
+       drawn cell's path from its GDS with the Process Specification's Max
+       values. ``make extracted`` puts the count in series at the cell's
+       pins in every simulation of the cell.
+     - Rows path_resistance_p, path_resistance_n and current_density
+       (configuration efpa_switch) and current_density (efpa_drv_out),
+       ``tests/test_power_path.py`` (a strap and a cut array of known
+       answer, a missing layer, a missing or garbled file), and pa at every
+       corner.
    * - R27
      - Power-added efficiency was divided by the drain supply alone.
      - serious
@@ -319,14 +334,21 @@ failing cases are theirs.
      - VCAS swung 1.62 to 1.87 V while running at ff_hot, fed through 5 ohm,
        and the lv drain peak follows it.
      - serious
-     - R28_FIX
-     - R28_COVER
+     - About 20 pF of cap_cmim from VCAS to VSS inside the switch cell.
+       Every bench feeds VCAS through 200 ohm, the datasheet's limit, and
+       the datasheet gives VCAS as 1.8 V ± 50 mV.
+     - Row vlv_peak (pa, every corner, VCAS through 200 ohm), row
+       vlv_peak_vcas_high (pa at ff_hot with VCAS at 1.85 V), and pa's
+       printed VCAS swing.
    * - R29
      - The switch gate's edge and loss left out the gate path's resistance,
        and no row held the edge through the real chain.
      - minor
-     - R29_FIX
-     - R29_COVER
+     - The counted gate path (metal and contacts, 0.67 ohm a side on
+       the switch, and the output stage's output straps) is simulated. The
+       lv gate poly is not counted and the kit's RF mode is not used.
+     - Row gate_edge (pa, every corner, through the real chain), which
+       misses at the slow corners and is pending with its figure.
    * - R30
      - The mismatch bench probed both drains at once, so a step on one side
        read on both, and its gates came from ideal pulses.
@@ -342,8 +364,11 @@ failing cases are theirs.
        settled in 7 to 8 ns against the 7.5 ns that a code is held, and the
        kit's SOA warnings were off.
      - minor
-     - R31_FIX
-     - R31_COVER
+     - Each bit has its own rppd sized to 10 kohm a unit, and the level
+       shifter's output is buffered. The kit's SOA warnings are on in the
+       mode bench (SWSOA).
+     - Row plate_settle (configuration efpa_trim_bank, every corner) and
+       the mode bench's printed plate peak.
    * - R32
      - The detector netlist carried the latch's initial conditions, so no
        bench saw its power-up state.
@@ -357,36 +382,48 @@ failing cases are theirs.
        differed between documents, and ratings, pin tolerances, the
        power-up order and load mismatch were not backed by runs.
      - minor
-     - R33_FIX
-     - R33_COVER
+     - The search start is timed from the RF clock and EN, the datasheet
+       holds one table of pins and ratings with the VCAS and VTH
+       tolerances and source impedances, the power-up order rests on the
+       ramp bench, and load mismatch has a record.
+     - The test procedure (against pa's search start at every corner),
+       the ramp bench, and ``make load-mismatch``.
    * - R34
      - The straps from the switch to the boundary pins sit in no cell's
        count.
      - serious
-     - R34_FIX
-     - R34_COVER
+     - The cells' counts end at their pins. The straps between the cells
+       and the macro's boundary come with the assembly.
+     - The switch's count (0.15 ohm a side at most); the assembly's
+       straps are not yet drawn or counted.
    * - R35
      - Swapped CODE bits between the logic and the bank pass every check
        that joins them by port name.
      - serious
-     - Open until the macro is assembled with the routed logic.
-     - Pending (the assembly).
+     - Open. It comes with the assembly of the macro and the routed logic.
+     - Not covered yet.
    * - R36
      - 0.05 ohm a side cannot be drawn, since contacts and Via1 alone take
        about 0.12 ohm.
      - serious
      - The budget is 0.15 ohm a side from pin to pin.
-     - R36_COVER
+     - Rows path_resistance_p and path_resistance_n (configuration
+       efpa_switch).
    * - R37
      - The driver's output stage is held by its edge row, so a larger switch
        for output power raises the total power.
      - serious
-     - R37_FIX
-     - R37_COVER
+     - Stage 6's PMOS no longer shortens the switch's on-time at the slow
+       corners, and the balun presents a higher load so that the drain
+       current at tt stays within row 5. Stages 1 to 7 are unchanged.
+     - Rows pout_margin and power_margin (pa), both missed and pending
+       with their figures.
    * - R38
      - New benches would take CI past 30 minutes.
      - serious
-     - R38_FIX
+     - The mode changes share one start-up a corner, the trim sweep holds
+       each code 6 ns in place of 8, and ``.ci/run`` prints each
+       configuration's time.
      - The CI wall time that ``.ci/run`` prints.
 
 Found while the first cut was built

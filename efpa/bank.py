@@ -2,7 +2,6 @@
 
 import math
 import os
-import sys
 
 import numpy as np
 
@@ -128,13 +127,12 @@ def settle_figures(path):
 def main():
     folder, header, netlist = ngspice.command_bench("bank settle", ngspice.ROOT / "build" / "bank_settle")
     print(f"bank: plate settling at {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
-    try:
+
+    def settle():
         ngspice.run(settle_deck(header, netlist), folder, "settle")
-        figures = settle_figures(folder / "plates.txt")
-    except (ValueError, ngspice.SimulationError) as error:
-        sys.exit(f"bank: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        return settle_figures(folder / "plates.txt")
+
+    ngspice.print_figures("bank", settle)
 
 
 if __name__ == "__main__":

@@ -371,12 +371,7 @@ def main():
     if mode not in ("bench", "sweep"):
         sys.exit(f"model: the mode is bench or sweep, not {mode!r}")
     print(f"model: {mode} at {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
-    try:
-        figures = (bench if mode == "bench" else sweep)(folder, header, netlist, vdd)
-    except (ValueError, ngspice.SimulationError) as error:
-        sys.exit(f"model: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures("model", lambda: (bench if mode == "bench" else sweep)(folder, header, netlist, vdd))
 
 
 if __name__ == "__main__":

@@ -104,6 +104,16 @@ def command_bench(name, default_folder):
     return Path(os.environ.get("SIGNOFF_DIR", default_folder)), header, netlist
 
 
+def print_figures(label, compute):
+    """Print a command bench's figures as name = value, or exit with the reason it has none."""
+    try:
+        figures = compute()
+    except (ValueError, SimulationError) as error:
+        sys.exit(f"{label}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def pa_fixture():
     """The amplifier's fixture, with its include of the design biases made absolute."""
     bias = ROOT / "benches" / "efpa_bias.inc"

@@ -59,20 +59,8 @@ corner) and `doc/test_procedure.rst` (production trim and test).
 
 ## Pins
 
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| RFIN_P, RFIN_N | input | 0 dBm available, 50 ohm each side | 2.4 GHz differential sine clock |
-| DRAIN_P, DRAIN_N | inout | up to 2.3 V peak | Cascode drains, to the tanks and the balun |
-| VDD_PA | supply | 0.9 to 1.0 V | Drain supply through the tanks |
-| VDD_DRV | supply | 1.08 to 1.32 V | Driver, detector and trim logic |
-| VSS | ground | | |
-| VCAS | input | 1.8 V | Cascode gate bias and the rail of the trim level shifters |
-| VTH | input | 20 mV | Detector threshold, referred to the detector tap (about 1/4 of the drain) |
-| EN | input | VDD_DRV logic | Driver enable. Low holds both switch gates low |
-| RST_N | input | VDD_DRV logic | Asynchronous reset, code 8 |
-| TRIM_CLK, TRIM_START | input | up to 166 MHz, 50% duty | Tester clock and search start |
-| CODE_IN[3:0], CODE_LOAD | input | VDD_DRV logic | Stored code written back, or forced codes |
-| TRIM_DONE, TRIM_FAULT, CODE_OUT[3:0] | output | VDD_DRV logic | End of search, a failed search, and the code in use |
+The macro's pins, their operating ranges and their ratings are given once,
+in the datasheet (`doc/datasheet.rst`, Pins and ratings).
 
 CODE_IN is taken on a TRIM_CLK rising edge while CODE_LOAD is high and is
 kept after CODE_LOAD falls. A field write of a stored code must therefore
@@ -153,10 +141,11 @@ of each miss.
 
 ## The switch
 
-Each side is 720 um of sg13_lv under 2000 um of sg13_hv, the cascode gate on
-a DC VCAS of 1.8 V, on a tank that opens 0.70 pF at 2f0, and a balun with a
-3f0 trap between the drains that together present 38 - j10 ohm between
-them. The stage is hard-switched.
+Each side is 720 um of sg13_lv (180 fingers of 4 um) under 2000 um of
+sg13_hv, the cascode gate on a DC VCAS of 1.8 V decoupled by 20 pF inside
+the cell, on a tank that opens 0.70 pF at 2f0, and a balun with a 3f0 trap
+between the drains that together present 49 - j6 ohm between them. The
+stage is hard-switched.
 
 Three attempts at zero-voltage switching are recorded in `doc/attempts`, each
 rerun by a make target outside CI in the switch study (`efpa/stage.py`: the
@@ -196,16 +185,24 @@ finger. Each cell has its own configuration of kind analog
 (`signoff/efpa_drv_out.toml` and so on) with DRC, LVS and one row on the
 cell alone, and `signoff/efpa.toml` simulates the extracted netlists.
 
-| Cell | Size | Row of its own |
-|---|---|---|
-| efpa_drv_out | 2349 um2, 436 fF of wiring | gate edge at most 40 ps, driven by copies of its driving stage: 28.4 ps at tt, 39.1 ps at ss_hot |
-| efpa_switch | 6233 um2, 1762 fF of wiring | lv drain peak at most 1.32 V, pulse-driven: 1.13 V at ff_hot |
-| efpa_trim_bank | 12562 um2, 606 fF of wiring | trim step 20 to 45 fF: 28.1 to 35.3 fF |
+`make extracted` also counts each cell's power path from its GDS
+(`efpa/power_path.py`, with the Process Specification's sheet, contact and
+via resistances of Tables 2.13 and 2.14 at their Max values, and the DC
+current densities of Table 2.15 at 105 C) and puts the counted resistance
+in series at the cell's pins, so every simulation of a drawn cell carries
+its metal as well as its wiring capacitance.
 
-Each passes the kit's KLayout DRC and an LVS match and meets its own row at
-every corner. The planted layout fault
-(`tests/faults/switch_cascode_gate_open.patch`, one side's cascode gates left
-off the VCAS bus) is caught by LVS in `signoff/efpa_switch.toml`.
+| Cell | Size | Rows of its own |
+|---|---|---|
+| efpa_drv_out | 2616 um2 | gate edge at most 40 ps, driven by copies of its driving stage; current density within the kit's limit |
+| efpa_switch | 85.4 x 279.5 um | lv drain peak at most 1.32 V, pulse-driven; counted path from each DRAIN pin to VSS at most 0.15 ohm; current density within the kit's limit |
+| efpa_trim_bank | 14008 um2 | trim step 20 to 45 fF; every plate within 2% in 5 ns of a code change |
+
+Each passes the kit's KLayout DRC and an LVS match and meets its own rows
+at every corner (figures in the results below). The planted layout fault
+(`tests/faults/switch_cascode_gate_open.patch`, the cascode gates' posts
+stopped one via short of the VCAS plate) is caught by LVS in
+`signoff/efpa_switch.toml`.
 
 ![efpa_switch](doc/layout_efpa_switch.png)
 ![efpa_drv_out](doc/layout_efpa_drv_out.png)
