@@ -6,10 +6,10 @@ efpa switch_off bench: switch pair on its tanks and balun at 2.4 GHz, 10 ns simu
 .include efpa_bias.inc
 .param tper={1/f0} tedge=35p
 
-* supplies, cascode bias through 5 ohm
+* supplies, cascode bias through the datasheet's largest source impedance
 vpa vdd_pa 0 {vdd}
 vcs vcas_src 0 {vcas}
-rcs vcas_src vcas 5
+rcs vcas_src vcas {rvcas}
 
 * complementary gate drive, 50% duty at mid-swing, 2 ohm source
 vgp gp_src 0 pulse(0 {vdrv} 0 {tedge} {tedge} {tper/2-tedge} {tper})

@@ -11,7 +11,7 @@ ROOT = ngspice.ROOT
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 F0 = 2.4e9
 CODES = 16
-PARTS = 4
+PARTS = 2
 SWEEP_START_NS = 10.0
 CODE_NS = 6.0
 # The sweep holds each code 5.5 ns before its strobe, 2 ns less than the search. The hold node
