@@ -94,8 +94,8 @@ ramp_lv_peak below). VCAS applied after VDD_PA was not simulated and is
 not allowed.
 
 The RF clock can stop and restart, and EN can fall, while the macro runs.
-The driver then holds both switch gates low within about one carrier period
-of the last edge, and the tank rings down within row 4 (rows
+The driver then holds both switch gates low within RELEASE_TIMES of the
+last edge, and the tank rings down within row 4 (rows
 mode_drain_peak and mode_lv_peak, from the mode bench, which stops the
 clock at a zero crossing and at a peak, restarts it and drops EN).
 
@@ -143,6 +143,24 @@ turn-on to remove that charge, so the drain turns on near VDD_PA, and a
 tuning that lowers the turn-on voltage gives up the output power. The
 design notes (The cascode switch cannot reach zero-voltage switching) give
 the analysis.
+
+Load mismatch
+-------------
+
+A 2:1 VSWR at the balun's output stays within row 4's stress limits. The
+record below is the whole core at code 0 into 25, 100, 40 + j30 and
+40 - j30 ohm, 16 ns at each point (``make load-mismatch``, extracted core,
+run on this revision). A low or inductive load raises the drain current,
+so keep the total power budget of the product above the figures at tt.
+
+=================  ==================  ==================  ==================  ==================
+Load               25 ohm              100 ohm             40 + j30 ohm        40 - j30 ohm
+=================  ==================  ==================  ==================  ==================
+Output power, tt   15.47 dBm           13.40 dBm           14.92 dBm           13.79 dBm
+Total power, tt    142.9 mW            112.0 mW            136.3 mW            115.1 mW
+Drain peak, ff     2.32 V              2.43 V              2.16 V              2.57 V
+lv drain, ff       1.10 V              1.07 V              1.06 V              1.07 V
+=================  ==================  ==================  ==================  ==================
 
 Trim
 ----

@@ -381,7 +381,10 @@ them by the coupling capacitors when the clock stops at a peak, and the
 cross-coupling of the sides latches one chain high until the clock-loss
 detector drops RUN about 3 ns later. **Fix.** Each side's stage-2 output
 runs a timer that forces stage 3 off when the node stays high past about
-290 ps at ff_hot and 450 ps at ss_cold. A side that times out holds both
+290 ps at ff_hot and 450 ps at ss_cold. The timer's RC moves about 1.5
+times over the corners, and a shorter one restarted the chain repeatedly
+at ff_hot while the input bias recovered after EN returned, so the release
+meets one carrier period only at ff_hot. A side that times out holds both
 sides off and pulls the clock-loss detector, so RUN falls and the gates
 stay low until edges return. The mode bench stops the clock at a zero
 crossing and at a peak, restarts it and drops EN in one run a corner.
