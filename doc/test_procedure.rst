@@ -58,56 +58,14 @@ code, so a good part ends the search at code 0 with both flags high. The
 turn-on voltage is smallest at code 0 at every corner (trim_sweep of the
 sign-off run, extracted core).
 
-============  ===========  ==========  ===========================================================
-TRIM_DONE     TRIM_FAULT   CODE_OUT    Action
-============  ===========  ==========  ===========================================================
-1             1            0           Expected result. Store code 0 and go on to the check.
-1             1            15          The detector read low at every code (a detector path
-                                       stuck low). Reject the part.
-1             0            1 to 14     The search found a turning point. Store the code and go on
-                                       to the check, which decides.
-0             1            any         The driver saw no RF clock, so the search was refused or
-                                       stopped. Check the RF source and its contacts, then repeat
-                                       from step 2 once. Reject the part if it repeats.
-0             0            8           No search ran. Check EN, CODE_LOAD and the TRIM_START
-                                       timing, then repeat from step 2.
-============  ===========  ==========  ===========================================================
-
-A comparator stuck high gives the same flags and code as a good part. It
-does no harm at this operating point, because code 0 is the right code, but
-the flags alone cannot pass a part.
-
-Storing and writing back the code
----------------------------------
-
-8. Store CODE_OUT in the product's non-volatile memory.
-9. To write the code back, as the product does after each reset in the
-   field, set CODE_IN[3:0] to the stored code, raise CODE_LOAD, give at
-   least one TRIM_CLK rising edge while CODE_LOAD is high, and lower
-   CODE_LOAD. CODE_IN is taken only on that edge and is kept after CODE_LOAD
-   falls. A write with no clock edge under CODE_LOAD leaves the code at 8.
-10. Read CODE_OUT back and compare it with the stored code.
-
-Check at the stored code
-------------------------
-
-11. With the RF clock on, EN high and the stored code written back, measure
-    the average current in VDD_PA and the output power into 50 ohm.
-
-The output power must be at least 13 dBm. The flags do not show a dead
-clock path once a code is stored, but the current does. With EN high and no
-RF clock the driver holds both switches off, and VDD_PA then draws only the
-detector divider's current. The sign-off run of this revision gives, with
-the extracted core:
-
-==========  ==============================  ==============================
+============  ===========  ==========  ==============================  ==============================
 Corner      VDD_PA current, trimmed part    VDD_PA current, no RF clock
-            at code 0 (model bench, core)   (idle bench)
+            at code 0 (pa)                  (idle bench)
 ==========  ==============================  ==============================
-tt          93.4 mA                         0.24 mA
-ss_cold     73.7 mA                         0.21 mA
-ss_hot      69.7 mA                         0.20 mA
-ff_hot      109.0 mA                        0.28 mA
+tt          89.5 mA                         0.24 mA
+ss_cold     73.0 mA                         0.21 mA
+ss_hot      70.1 mA                         0.20 mA
+ff_hot      105.3 mA                        0.28 mA
 ==========  ==============================  ==============================
 
 Reject a part whose VDD_PA current lies below half of the trimmed figure at

@@ -9,12 +9,13 @@ coupled-inductor balun. A 4-bit capacitor bank on each drain trims the
 zero-voltage-switching (ZVS) point. An on-macro detector samples the drain
 just before turn-on, and a successive-approximation search sets the code.
 
-The amplifier delivers 15.4 dBm at 38.9% drain efficiency at the typical
-corner from 128.9 mW in all, and at least 13.3 dBm at every corner, with the
+The amplifier delivers 14.9 dBm at 36.7% drain efficiency at the typical
+corner from 127.9 mW in all, and at least 13.1 dBm at every corner, with the
 driver's last stage, the switch pair and the trim bank simulated from their
-extracted layout. The switch does not reach ZVS. Three recorded attempts (`doc/attempts`) found no
-tuning of this cascode that turns on near zero volts at useful power, so the
-stage runs hard-switched at the operating point that meets the output power,
+extracted layout and the counted resistance of their metal. The switch does
+not reach ZVS. Three recorded attempts (`doc/attempts`) found no tuning of
+this cascode that turns on near zero volts at useful power, so the stage
+runs hard-switched at the operating point that meets the output power,
 efficiency, voltage-stress and total-power rows, and the turn-on and
 decision rows stand as out of reach. Every open item is listed in
 `signoff/pending`, and `doc/design_notes.rst` gives the reasons. The user's
@@ -104,33 +105,36 @@ the schematic". The figures of the model bench are marked as the model's.
 
 | Figure | Value | Limit | Run, corner |
 |---|---|---|---|
-| Output power after trim | 15.38 dBm | at least 13 dBm | pa, tt |
-| Output power after trim, slowest corner | 13.29 dBm | at least 13 dBm | pa, ss_hot (14.10 at ss_cold, 16.10 at ff_hot) |
-| Drain efficiency after trim, balun included | 38.9% at tt, 34.0% at ss_hot | at least 30% | pa, every corner |
-| Drain efficiency at code 8, before trim | 38.5% | printed | pa, tt |
-| Power-added efficiency | 36.7% at tt, 30.8% at ss_hot | stretch, 25% | pa |
-| Second harmonic at the load | -70.8 dBc at ss_hot, -37.8 dBc in the worst mismatch sample | stretch, -30 dBc | pa |
-| Turn-on voltage magnitude | 0.94 V (98%) at tt, 104% at ss_hot | at most 15% of VDD_PA | pa; out of reach |
-| Turn-on voltage, mismatch samples | 99 to 102% | at most 15% | pa, 8 samples at tt; out of reach |
-| Cascode drain peak | 2.29 V | at most 3.5 V | pa, ff_hot |
-| sg13_lv drain peak | 1.12 V | at most 1.32 V | pa, ff_hot |
-| Total power, both supplies | 128.9 mW | at most 130 mW | pa, tt |
+| Output power after trim | 14.94 dBm | at least 13 dBm | pa, tt |
+| Output power after trim, slowest corner | 13.09 dBm | at least 13 dBm (13.5 own margin row, missed) | pa, ss_hot (13.85 at ss_cold, 15.66 at ff_hot) |
+| Drain efficiency after trim, balun included | 36.7% at tt, 32.3% at ss_hot | at least 30% | pa, every corner |
+| Drain efficiency at code 8, before trim | 36.0% | printed | pa, tt |
+| Power-added efficiency, both supplies | 22.8% at tt, 19.0% at ss_hot | stretch, 25% | pa |
+| VDD_PA and VDD_DRV currents | 89.5 and 35.8 mA at tt, 70.1 and 31.0 mA at ss_hot, 105.3 and 41.5 mA at ff_hot | printed | pa |
+| Second harmonic at the load | -69.7 dBc at ss_hot | stretch, -30 dBc | pa |
+| Turn-on voltage magnitude | 98% at tt, up to 124% at ss_hot | at most 15% of VDD_PA | pa; out of reach |
+| Turn-on voltage, mismatch samples | 99.8 to 104.1% | at most 15% | pa, 8 samples at tt; out of reach |
+| Cascode drain peak | 2.31 V | at most 3.5 V | pa, ff_hot |
+| sg13_lv drain peak | 1.07 V (1.11 V with VCAS at 1.85 V, switch bench) | at most 1.32 V | pa, ff_hot |
+| Drain and lv drain peaks through clock stop, restart and EN drop | 3.37 V (ss_cold), 1.29 V (ff_hot) | 3.5 V, 1.32 V (own rows) | modes, every corner |
+| Drain and lv drain peaks through power-up in three orders | 2.28 V, 0.96 V (ff_hot) | 3.5 V, 1.32 V (own rows) | ramp, every corner |
+| Total power, both supplies | 127.9 mW | at most 130 mW (127 own margin row, missed) | pa, tt |
+| Switch gate edge through the chain | 45.9 ps at ss_hot, 32.5 ps at tt | 40 ps (own row, missed at ss) | pa |
 | Searched code against the best code of the sweep | 0 codes | at most 1 | trim_sweep, every corner |
 | Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, every corner; out of reach |
-| Model drain efficiency against the extracted core | 2.11 points (1.50 to 2.06 at the other corners) | at most 4 points at tt | model, tt |
-| Model drain efficiency | 41.0% at tt, 35.5% at ss_hot | at least 30% (own row) | model, every corner; the model's |
+| Model drain efficiency against the extracted core | 1.88 points | at most 4 points at tt | model, tt |
 | VDD_PA current with no RF clock | 0.24 mA at tt, 0.28 mA at ff_hot | at most 1 mA (own row) | idle, every corner |
-| Sides' turn-on voltages at one code, difference | at most 0.49% of VDD_PA | at most 4% | mismatch, 8 samples |
-| Sides' trim steps, difference | at most 4.15% of a step | at most 5% | mismatch, 8 samples |
-| Input stage settling from power-up | 8.75 ns | at most 20 ns | driver, ss_hot |
-| Input stage loop phase margin | 71 deg | at least 60 deg | driver, tt |
-| Switch gate edge, 10 to 90% | 39.1 ps | at most 40 ps | drv_out (efpa_drv_out), ss_hot |
+| Sides' turn-on voltages at one code, difference | 0.79 to 8.76% of VDD_PA | at most 4% (own row, missed) | mismatch, 8 samples, gates from the driver |
+| Sides' trim steps, difference | 0.10 to 0.52% of a step | at most 5% | mismatch, 8 samples |
+| Input stage settling, phase margin | 8.75 ns (ss_hot), 78.2 deg (tt) | at most 20 ns, at least 60 deg | driver |
+| Switch counted path, current density | 0.147 ohm a side, 0.95 of the kit's limit | 0.15 ohm, 1 | efpa_switch, from the layout |
+| Output stage edge, alone | 39.9 ps | at most 40 ps | drv_out (efpa_drv_out), ss_hot |
 | Trim logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic |
 | Trim logic route violations, setup and hold slack | 0, +0.263 ns, +0.106 ns | 0, at least 0, at least 0 | flow, slow and fast with 5% derate |
 
 The search ends at code 0 with TRIM_FAULT at every corner, which is also the
 code with the smallest turn-on voltage, because each added unit of the bank
-raises the turn-on voltage (0.94 V at code 0 and 1.13 V at code 15 at tt).
+raises the turn-on voltage (trim_sweep, every corner).
 
 ![Drain voltage at turn-on against the trim code](doc/trim_sweep.png)
 
@@ -254,7 +258,7 @@ corner, and the planted fault `tests/faults/tank_l2_resistance_decade.patch`
 
 `make model-records` runs the model over VDD_PA and over the code at each
 corner (`signoff/records/efpa_model_sweep.toml`, outside CI) and draws the
-plot and table below. Its last run, on this revision, solved every point.
+plot and table below. Its last run was on an earlier revision, before the switch, the output stage, the bank and the balun changed, and it solved every point there. It was not rerun on this revision.
 
 ![Model output power and efficiency against VDD_PA](doc/model_supply.png)
 
@@ -304,13 +308,16 @@ design notes). The flow takes about 70 s.
 | `make operating-point` | The search for the least total power at 13 dBm at ss_hot |
 | `make crossings` | Each block's shortest bench at the crossings, and the detector test there |
 | `make model-records` | The model over VDD_PA, the trim code and an ideal 3f0 short at each corner, its plot and table |
+| `make load-mismatch` | The whole core at code 0 into a 2:1 VSWR load at four phases, at tt and ff_hot (the datasheet's table) |
 | `make attempt-plots`, `make plots` | The plots above and in the datasheet |
 
 `make crossings` ran at the four crossings of the specification's ranges:
 slow and cold at the high supplies (ss_cold_high: ss, -40 C, 1.0 and
 1.32 V), fast and hot at the low supplies (ff_hot_low: ff, 85 C, 0.9 and
 1.08 V), and the passives against the transistors (ss_hot_bcs and
-ff_hot_wcs). Its last run, on this revision, with the drawn core extracted:
+ff_hot_wcs). Its last run was on an earlier revision, before the switch and
+the output stage were redrawn for current density, and it was not rerun on
+this one. Its figures then, with the drawn core extracted:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -322,25 +329,29 @@ ff_hot_wcs). Its last run, on this revision, with the drawn core extracted:
 | Balun 2f0 balance | at most 1% | 8e-9 % | every crossing |
 | Detector decision point at the drain | 80 mV within 40 mV | 88.7 mV (+8.7) | ss_cold_high |
 
-Only the output stage's edge misses there, by 1.1 ps at ss_hot_bcs, where it
-meets its row at ss_hot with the worst-case passives (39.1 ps). It is listed
-in `signoff/pending`. The whole amplifier (pa), the trim sweep and the model
+Only the output stage's edge missed there, by 1.1 ps at ss_hot_bcs. It is
+listed in `signoff/pending`. The whole amplifier (pa), the trim sweep and the model
 bench were not run at the crossings.
 
 ## Simulation cost
 
-pa runs 71 ns of simulated time, 7.5 s of CPU per simulated ns at tt with
-the extracted core. trim_sweep runs four parts of four codes (44 ns each)
-and a search run (58 ns) side by side, about 1,700 s of CPU a corner. The
-model bench runs its stack (an 11 ns ramp), network and core (13.4 ns) side by side, about
-90 s of CPU a corner, the idle bench 12 ns, driver 30 ns and an .ac sweep,
-mismatch 12 ns and two .ac points, and the analog configurations' benches 6
-to 10 ns. The flow takes about 70 s on two threads.
+pa runs 71 ns of simulated time, about 7.5 s of CPU per simulated ns at tt
+with the extracted core, at four corners, in eight mismatch samples at tt.
+trim_sweep runs two parts of eight codes (60 ns each, 6 ns a code) and a
+search run (58 ns) side by side, about 1,000 s of CPU a corner. The model
+bench runs its stack (an 11 ns ramp), network and core (13.4 ns) side by
+side, about 90 s of CPU a corner. The mode bench runs 20.2 ns and the ramp
+bench three runs of 14, 14 and 12 ns, about 75 and 120 s of CPU a corner.
+The idle bench runs 12 ns, driver 30 ns and an .ac sweep, mismatch 14 ns
+and four .ac points, the bank's settling bench 17 ns, and the analog
+configurations' other benches 6 to 10 ns. The flow takes about 70 s on two
+threads.
 
-The last `.ci/run` on a clean clone took 1,362 s (23 minutes) of wall time
-on 8 cores, within the 30 minutes that CI aims at. It ran on the design of
-this revision, before the documents and plots were brought up to date, which
-touches nothing that CI runs.
+The last `.ci/run` on a clean clone took 1,575 s (26 minutes) of wall time
+on 8 cores, within the 30 minutes that CI aims at; its `signoff run` of
+`signoff/efpa.toml` took 1,424 s. It ran on the design of this revision,
+before the documents and plots were brought up to date, which touches
+nothing that CI runs.
 
 ## Files
 
