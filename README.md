@@ -240,6 +240,8 @@ schematic passives), solves the model at a duty of 0.5, and simulates the
 extracted core at code 0 for 13.4 ns. Its figures named `core_` are the
 extracted core's, the rest the model's.
 
+The table below is from the model bench of an earlier revision, before the switch, the output stage, the bank and the balun changed. On this revision's CI run the model agrees with the extracted core within 1.88 points at tt (row model_agreement), and its efficiency is 32.3 to 38.6% over the corners (row model_efficiency).
+
 | Corner | Output power, model / core | Drain efficiency, model / core | Difference | Drain at turn-on, model / core |
 |---|---|---|---|---|
 | tt | 15.79 / 15.38 dBm | 41.0 / 38.9% | 2.11 points | 0.85 / 0.93 V |
