@@ -14,9 +14,10 @@ CODES = 16
 PARTS = 2
 SWEEP_START_NS = 10.0
 CODE_NS = 6.0
-# The sweep holds each code 5.5 ns before its strobe, 2 ns less than the search. The hold node
-# tracks 20% of the sample a cycle, so it is within 6% of a code step then, which moves the hold
-# by under 1 mV. The sweep's first code of a part has the 10 ns start on top.
+# The sweep holds each code 5.5 ns before its strobe, 2 ns less than the search. The previous
+# strobe isolates the hold for its first 1 ns, and the hold tracks 20% of the sample a cycle, so
+# it is within about 9% of a code step at the strobe, under 1 mV at the hold. The first code of
+# a part has the 10 ns start on top.
 HOLD_NS = CODE_NS - 0.5
 STROBE_WIDTH_NS = 1.5
 COMP_READ_NS = 1.4
