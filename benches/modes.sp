@@ -1,4 +1,4 @@
-efpa mode bench: clock stopped at a zero crossing, restarted, EN dropped and raised, clock stopped at a peak, 20.2 ns simulated
+efpa mode bench: clock stopped at a zero crossing, restarted, EN dropped and raised, clock stopped at a peak, 81 ns simulated
 
 .include ../spice/efpa_driver.sp
 .include ../spice/efpa_core.sp
@@ -14,8 +14,12 @@ efpa mode bench: clock stopped at a zero crossing, restarted, EN dropped and rai
 * The clock's phase runs with time except in the two gaps, where the generator holds its last value:
 * zero from tzero, its peak from tpeak. The stop at a peak comes last, because the held level shifts
 * the input bias, which takes several nanoseconds to recover.
-.param tper={1/f0}
-.param tzero={14*tper} trun={21.25*tper} tdrop={28.5*tper} tback={31*tper} tpeak={43.5*tper} tend={48.5*tper}
+* Each event follows 60 periods of running, because VCAS settles through its 200 ohm source with a time
+* constant of about 9 ns after every start, and the lv drain's running peak settles with it. Events that
+* come sooner meet a lower swing than the amplifier's steady state and read low.
+.param tper={1/f0} nrun=60
+.param tzero={nrun*tper} trun={tzero+7.25*tper} tdrop={trun+(nrun+0.25)*tper} tback={tdrop+2.5*tper}
+.param tpeak={tback+(nrun+0.5)*tper} tend={tpeak+5*tper}
 
 * supplies and bias pins, VCAS through the largest source impedance allowed
 vpa vdd_pa 0 {vdd}
@@ -67,11 +71,23 @@ cstretchn stretch_n 0 1p
 + v(xdut.xbank.botp0) v(xdut.xbank.botp1) v(xdut.xbank.botp2) v(xdut.xbank.botp3)
 + v(xdut.xbank.botn0) v(xdut.xbank.botn1) v(xdut.xbank.botn2) v(xdut.xbank.botn3) i(vpa) i(vdr)
 
-* peaks from the first stop on
+* peaks from the first stop on, and after each event until the next one's running window
 .meas tran dpk_p max v(drain_p) from={tzero} to={tend}
 .meas tran dpk_n max v(drain_n) from={tzero} to={tend}
 .meas tran mpk_p max v(xdut.xsw.mid_p) from={tzero} to={tend}
 .meas tran mpk_n max v(xdut.xsw.mid_n) from={tzero} to={tend}
+.meas tran zero_dpk_p max v(drain_p) from={tzero} to={tdrop-4*tper}
+.meas tran zero_dpk_n max v(drain_n) from={tzero} to={tdrop-4*tper}
+.meas tran zero_mpk_p max v(xdut.xsw.mid_p) from={tzero} to={tdrop-4*tper}
+.meas tran zero_mpk_n max v(xdut.xsw.mid_n) from={tzero} to={tdrop-4*tper}
+.meas tran drop_dpk_p max v(drain_p) from={tdrop} to={tpeak-4*tper}
+.meas tran drop_dpk_n max v(drain_n) from={tdrop} to={tpeak-4*tper}
+.meas tran drop_mpk_p max v(xdut.xsw.mid_p) from={tdrop} to={tpeak-4*tper}
+.meas tran drop_mpk_n max v(xdut.xsw.mid_n) from={tdrop} to={tpeak-4*tper}
+.meas tran peak_dpk_p max v(drain_p) from={tpeak} to={tend}
+.meas tran peak_dpk_n max v(drain_n) from={tpeak} to={tend}
+.meas tran peak_mpk_p max v(xdut.xsw.mid_p) from={tpeak} to={tend}
+.meas tran peak_mpk_n max v(xdut.xsw.mid_n) from={tpeak} to={tend}
 .meas tran ppk_p0 max v(xdut.xbank.botp0) from={tzero} to={tend}
 .meas tran ppk_p1 max v(xdut.xbank.botp1) from={tzero} to={tend}
 .meas tran ppk_p2 max v(xdut.xbank.botp2) from={tzero} to={tend}
@@ -83,11 +99,19 @@ cstretchn stretch_n 0 1p
 .meas tran vcas_hi max v(vcas) from={tzero} to={tend}
 .meas tran vcas_lo min v(vcas) from={tzero} to={tend}
 
-* peaks while running, before the first stop
-.meas tran run_dpk_p max v(drain_p) from={tzero-4*tper} to={tzero}
-.meas tran run_dpk_n max v(drain_n) from={tzero-4*tper} to={tzero}
-.meas tran run_mpk_p max v(xdut.xsw.mid_p) from={tzero-4*tper} to={tzero}
-.meas tran run_mpk_n max v(xdut.xsw.mid_n) from={tzero-4*tper} to={tzero}
+* running peaks over the four periods before each event, to compare with pa's steady state
+.meas tran zrun_dpk_p max v(drain_p) from={tzero-4*tper} to={tzero}
+.meas tran zrun_dpk_n max v(drain_n) from={tzero-4*tper} to={tzero}
+.meas tran zrun_mpk_p max v(xdut.xsw.mid_p) from={tzero-4*tper} to={tzero}
+.meas tran zrun_mpk_n max v(xdut.xsw.mid_n) from={tzero-4*tper} to={tzero}
+.meas tran drun_dpk_p max v(drain_p) from={tdrop-4*tper} to={tdrop}
+.meas tran drun_dpk_n max v(drain_n) from={tdrop-4*tper} to={tdrop}
+.meas tran drun_mpk_p max v(xdut.xsw.mid_p) from={tdrop-4*tper} to={tdrop}
+.meas tran drun_mpk_n max v(xdut.xsw.mid_n) from={tdrop-4*tper} to={tdrop}
+.meas tran prun_dpk_p max v(drain_p) from={tpeak-4*tper} to={tpeak}
+.meas tran prun_dpk_n max v(drain_n) from={tpeak-4*tper} to={tpeak}
+.meas tran prun_mpk_p max v(xdut.xsw.mid_p) from={tpeak-4*tper} to={tpeak}
+.meas tran prun_mpk_n max v(xdut.xsw.mid_n) from={tpeak-4*tper} to={tpeak}
 
 * gate-high stretch before each stop, which shows that the driver was switching
 .meas tran hp_run_zero max v(stretch_p) from={tzero-2*tper} to={tzero}
@@ -115,8 +139,18 @@ cstretchn stretch_n 0 1p
 .meas tran mode_drain_peak_v param='max(dpk_p,dpk_n)'
 .meas tran mode_lv_peak_v param='max(mpk_p,mpk_n)'
 .meas tran mode_plate_peak_v param='max(max(max(ppk_p0,ppk_p1),max(ppk_p2,ppk_p3)),max(max(ppk_n0,ppk_n1),max(ppk_n2,ppk_n3)))'
-.meas tran mode_run_drain_peak_v param='max(run_dpk_p,run_dpk_n)'
-.meas tran mode_run_lv_peak_v param='max(run_mpk_p,run_mpk_n)'
+.meas tran mode_zero_drain_peak_v param='max(zero_dpk_p,zero_dpk_n)'
+.meas tran mode_zero_lv_peak_v param='max(zero_mpk_p,zero_mpk_n)'
+.meas tran mode_drop_drain_peak_v param='max(drop_dpk_p,drop_dpk_n)'
+.meas tran mode_drop_lv_peak_v param='max(drop_mpk_p,drop_mpk_n)'
+.meas tran mode_peak_drain_peak_v param='max(peak_dpk_p,peak_dpk_n)'
+.meas tran mode_peak_lv_peak_v param='max(peak_mpk_p,peak_mpk_n)'
+.meas tran mode_zero_run_drain_peak_v param='max(zrun_dpk_p,zrun_dpk_n)'
+.meas tran mode_zero_run_lv_peak_v param='max(zrun_mpk_p,zrun_mpk_n)'
+.meas tran mode_drop_run_drain_peak_v param='max(drun_dpk_p,drun_dpk_n)'
+.meas tran mode_drop_run_lv_peak_v param='max(drun_mpk_p,drun_mpk_n)'
+.meas tran mode_peak_run_drain_peak_v param='max(prun_dpk_p,prun_dpk_n)'
+.meas tran mode_peak_run_lv_peak_v param='max(prun_mpk_p,prun_mpk_n)'
 .meas tran mode_vcas_max_v param='vcas_hi'
 .meas tran mode_vcas_min_v param='vcas_lo'
 .meas tran mode_zero_running_ps param='1000*min(hp_run_zero,hn_run_zero)'
