@@ -67,8 +67,10 @@ CODE_OUT[3:0]                   output     VDD_DRV logic                        
 
 The sg13_lv drains follow VCAS, so VCAS must stay at or below 1.85 V while
 VDD_PA is applied (row mid_peak_vcas_high of the switch alone, 1.11 V at ff_hot with VCAS at
-1.85 V). VCAS carries no DC current, and its decoupling sits inside the
-switch cell, so a bias source of up to 200 ohm is enough. A VTH error
+1.85 V). VCAS carries no DC current, and its 39 pF of decoupling sits
+inside the switch cell, so a bias source of up to 200 ohm is enough.
+Through 200 ohm VCAS settles with a time constant of about 9 ns, and the
+lv drain's running swing settles with it after each start of the RF clock. A VTH error
 moves the decision point at the drain by about four times as much.
 
 Operating conditions
@@ -95,10 +97,15 @@ not allowed.
 
 The RF clock can stop and restart, and EN can fall, while the macro runs.
 The driver then holds both switch gates low within 0.37 to 0.89 ns of the
-last edge when the clock stops at a zero crossing, 0.60 to 1.09 ns when it
-stops at a peak and 0.28 to 0.52 ns of EN falling (from ff_hot to ss_cold), and the tank rings down within row 4 (rows
-mode_drain_peak and mode_lv_peak, from the mode bench, which stops the
-clock at a zero crossing and at a peak, restarts it and drops EN).
+last edge when the clock stops at a zero crossing, 0.61 to 1.10 ns when it
+stops at a peak and 0.28 to 0.52 ns of EN falling (from ff_hot to ss_cold),
+and the tank rings down within row 4 (rows mode_drain_peak and
+mode_lv_peak, from the mode bench, which stops the clock at a zero crossing
+and at a peak, restarts it and drops EN, each after 25 ns of running at
+full swing). On a fast part at -40 C with both supplies at the top of their
+range, the drain peaks at 3.41 V and the sg13_lv drain at 1.28 V after a
+clock stop (``signoff sim signoff/efpa.toml modes --corner ff_hot --at
+temp=-40``, extracted core).
 
 Performance
 -----------
@@ -267,7 +274,7 @@ configuration.
 Cell            Size                  Its own rows, extracted (every corner)
 ==============  ====================  ====================================================================
 efpa_drv_out    2616 um2              Gate edge at most 40 ps: 39.9 ps at ss_hot; current density 0.60 of the kit's limit
-efpa_switch     85.4 x 279.5 um       lv drain peak at most 1.32 V: 1.06 V at ff_hot (1.11 V with VCAS at 1.85 V);
+efpa_switch     85.4 x 494.5 um       lv drain peak at most 1.32 V: 1.06 V at ff_hot (1.11 V with VCAS at 1.85 V);
                                       counted path 0.147 ohm a side; current density 0.95 of the kit's limit
 efpa_trim_bank  14008 um2             Trim step 20 to 45 fF: 27.9 to 35.4 fF; plates settle within 4.3 ns
 ==============  ====================  ====================================================================

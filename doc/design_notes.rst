@@ -299,8 +299,8 @@ datasheet allows, the pa bench on the previous switch showed VCAS swinging
 317 mV at tt and 354 mV at ss_hot, and 13.12 dBm at ss_hot against 13.29 dBm
 through 5 ohm (pa and the model bench's core run, extracted core). **Cause.**
 Each cascode gate takes back the charge of its mid node at every edge, and
-the two sides' kicks add at 2f0. **Fix.** About 20 pF of cap_cmim from VCAS
-to VSS inside the switch cell. A copy of the switch bench at ff_hot through
+the two sides' kicks add at 2f0. **Fix.** 19 pF of cap_cmim from VCAS to
+VSS inside the switch cell, since raised for the clock stop (below). A copy of the switch bench at ff_hot through
 200 ohm then gave 1.735 to 1.827 V against 1.547 to 1.905 V without it, and pa
 gives a 53 mV swing at tt and ss_hot.
 
@@ -388,8 +388,23 @@ meets one carrier period only at ff_hot. A side that times out holds both
 sides off and pulls the clock-loss detector, so RUN falls and the gates
 stay low until edges return. The mode bench stops the clock at a zero
 crossing and at a peak, restarts it and drops EN in one run a corner.
-Its worst figures are a 3.37 V drain at ss_cold and a 1.29 V lv drain at
-ff_hot (signoff sim, extracted core).
+
+A stopped clock lifted VCAS and the lv drain past row 4
+-------------------------------------------------------
+
+**Seen.** Stopped at its full running swing at ff_hot, the clock left the
+lv drain at 1.340 V after a stop at a zero crossing and 1.339 V after a stop
+at a peak, against 1.32 V, with VCAS inside the switch at 2.10 V (mode
+bench, extracted core, 19 pF on VCAS). **Cause.** When the gates are
+released, the channel charge of the cascode that was on and the coupling of
+the last drain ring return to VCAS through its 200 ohm source, about 5 pC
+at ff_hot, and the mid nodes follow VCAS up while the drain is high. In
+copies of the mode deck with capacitance added on VCAS (ff_hot, not kept)
+the rise fell as 1/C, 0.29 V at 19 pF, 0.19 V at 29 pF and 0.14 V at 39 pF.
+**Fix.** The decoupling below the devices is three times as long, 39 pF on
+VCAS in all. VCAS then settles with a time constant of about 9 ns after
+each start, so the mode bench runs 60 periods before each event and prints
+the running peaks, which match pa's.
 
 Both drains' probes read a step on one side
 -------------------------------------------

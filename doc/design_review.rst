@@ -334,7 +334,8 @@ failing cases are theirs.
      - VCAS swung 1.62 to 1.87 V while running at ff_hot, fed through 5 ohm,
        and the lv drain peak follows it.
      - serious
-     - About 20 pF of cap_cmim from VCAS to VSS inside the switch cell.
+     - Decoupling of cap_cmim from VCAS to VSS inside the switch cell,
+       sized for the clock stop (R39).
        Every bench feeds VCAS through 200 ohm, the datasheet's limit, and
        the datasheet gives VCAS as 1.8 V ± 50 mV.
      - Row vlv_peak (pa, every corner, VCAS through 200 ohm), row
@@ -425,6 +426,25 @@ failing cases are theirs.
        each code 6 ns in place of 8, and ``.ci/run`` prints each
        configuration's time.
      - The CI wall time that ``.ci/run`` prints.
+
+Review of the core that carries its current
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - At ff_hot a clock stop at full swing lifted VCAS to 2.10 V and the
+       lv drain to 1.34 V.
+     - serious
+     - 39 pF on VCAS in place of 19 pF.
+     - Row mode_lv_peak, each event after 60 periods.
 
 Found while the first cut was built
 -----------------------------------

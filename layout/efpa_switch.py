@@ -12,7 +12,7 @@ lv_segments = 30
 hv_width = 2000.0
 hv_fingers = 200
 hv_length = 0.45
-decap_blocks = [(15.5, 100.0)] * 2
+decap_blocks = [(15.5, 315.0)] * 2
 
 # Set the floorplan across one side, outward from the axis (um)
 spine = 14.0

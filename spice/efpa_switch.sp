@@ -15,16 +15,18 @@ xhp DRAIN_P VCAS mid_p VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=200
 xln mid_n GATE_N VSS VSS sg13_lv_nmos w=720u l=0.13u ng=180
 xhn DRAIN_N VCAS mid_n VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=200
 
-* VCAS decoupling, 20 pF in all
-* The cascode gates take back the charge of both mid nodes at every edge, so fed through 200 ohm
-* VCAS needs about 20 pF to stay within about 50 mV of its level at ff_hot.
+* VCAS decoupling, 39 pF in all
+* The cascode gates take back the charge of both mid nodes at every edge. When the clock stops,
+* the channel charge of the cascode that was on and the last drain ring return about 5 pC to
+* VCAS through its 200 ohm source, and the mid nodes follow VCAS up. 39 pF holds that rise to
+* about 0.16 V at ff_hot, which keeps the lv drain near 1.26 V.
 * over each cascode
 xcp VSS VCAS cap_cmim w=18.2u l=177.1u
 xcn VSS VCAS cap_cmim w=18.2u l=177.1u
 * below the devices
-xc1 VSS VCAS cap_cmim w=15.5u l=100u
-xc2 VSS VCAS cap_cmim w=15.5u l=100u
-xc3 VSS VCAS cap_cmim w=15.5u l=100u
-xc4 VSS VCAS cap_cmim w=15.5u l=100u
+xc1 VSS VCAS cap_cmim w=15.5u l=315u
+xc2 VSS VCAS cap_cmim w=15.5u l=315u
+xc3 VSS VCAS cap_cmim w=15.5u l=315u
+xc4 VSS VCAS cap_cmim w=15.5u l=315u
 
 .ends efpa_switch

@@ -146,7 +146,7 @@ of each miss.
 ## The switch
 
 Each side is 720 um of sg13_lv (180 fingers of 4 um) under 2000 um of
-sg13_hv, the cascode gate on a DC VCAS of 1.8 V decoupled by 20 pF inside
+sg13_hv, the cascode gate on a DC VCAS of 1.8 V decoupled by 39 pF inside
 the cell, on a tank that opens 0.70 pF at 2f0, and a balun with a 3f0 trap
 between the drains that together present 49 - j6 ohm between them. The
 stage is hard-switched.
@@ -199,7 +199,7 @@ its metal as well as its wiring capacitance.
 | Cell | Size | Rows of its own |
 |---|---|---|
 | efpa_drv_out | 2616 um2 | gate edge at most 40 ps, driven by copies of its driving stage; current density within the kit's limit |
-| efpa_switch | 85.4 x 279.5 um | lv drain peak at most 1.32 V, pulse-driven; counted path from each DRAIN pin to VSS at most 0.15 ohm; current density within the kit's limit |
+| efpa_switch | 85.4 x 494.5 um | lv drain peak at most 1.32 V, pulse-driven; counted path from each DRAIN pin to VSS at most 0.15 ohm; current density within the kit's limit |
 | efpa_trim_bank | 14008 um2 | trim step 20 to 45 fF; every plate within 2% in 5 ns of a code change |
 
 Each passes the kit's KLayout DRC and an LVS match and meets its own rows
