@@ -66,7 +66,7 @@ CODE_OUT[3:0]                   output     VDD_DRV logic                        
 ==============================  =========  ======================================  ====================  ==========================================================
 
 The sg13_lv drains follow VCAS, so VCAS must stay at or below 1.85 V while
-VDD_PA is applied (row mid_peak_vcas_high of the switch alone, 1.11 V at ff_hot with VCAS at
+VDD_PA is applied (row mid_peak_vcas_high of the switch alone, 1.09 V at ff_hot with VCAS at
 1.85 V). VCAS carries no DC current, and its 39 pF of decoupling sits
 inside the switch cell, so a bias source of up to 200 ohm is enough.
 Through 200 ohm VCAS settles with a time constant of about 9 ns, and the
@@ -136,9 +136,9 @@ and the network, rerun by ``make attempt-1``, ``attempt-2`` or
 ==========================================  ========================================  ===========================================
 Row                                         This design                               Best figure of the attempts
 ==========================================  ========================================  ===========================================
-Turn-on voltage, at most 15% of VDD_PA      98 to 124% of VDD_PA (pa)                 7% at tt but 24% at ss_hot, at 10.8 dBm and
+Turn-on voltage, at most 15% of VDD_PA      99 to 123% of VDD_PA (pa)                 7% at tt but 24% at ss_hot, at 10.8 dBm and
                                                                                       14% (boosted cascode gate, attempt 3)
-Turn-on voltage, every mismatch sample      100 to 104% at tt (pa, 8 samples)         as above
+Turn-on voltage, every mismatch sample      100 to 105% at tt (pa, 8 samples)         as above
 Decision changes exactly once over codes    0 changes at every corner (trim_sweep)    needs a code near ZVS, which no attempt
                                                                                       reached at useful power
 ==========================================  ========================================  ===========================================
@@ -164,10 +164,10 @@ so keep the total power budget of the product above the figures at tt.
 =================  ==================  ==================  ==================  ==================
 Load               25 ohm              100 ohm             40 + j30 ohm        40 - j30 ohm
 =================  ==================  ==================  ==================  ==================
-Output power, tt   15.47 dBm           13.40 dBm           14.92 dBm           13.79 dBm
-Total power, tt    142.9 mW            112.0 mW            136.3 mW            115.1 mW
-Drain peak, ff     2.32 V              2.43 V              2.16 V              2.57 V
-lv drain, ff       1.10 V              1.07 V              1.06 V              1.07 V
+Output power, tt   15.45 dBm           13.38 dBm           14.91 dBm           13.77 dBm
+Total power, tt    142.6 mW            111.9 mW            136.2 mW            114.8 mW
+Drain peak, ff     2.32 V              2.42 V              2.16 V              2.57 V
+lv drain, ff       1.09 V              1.05 V              1.04 V              1.06 V
 =================  ==================  ==================  ==================  ==================
 
 Trim
@@ -195,12 +195,12 @@ TRIM_DONE and TRIM_FAULT high, and a TRIM_FAULT with TRIM_DONE high does not
 reject a part. Code 0 is also the code with the lowest turn-on voltage at
 every corner, because each added unit of the bank raises it (trim_sweep,
 below). The operating point is tuned at code 0. The trim is worth little at
-this operating point: at tt the drain efficiency is 36.7% after trim,
+this operating point: at tt the drain efficiency is 36.6% after trim,
 against 36.0% at the reset code 8 (pa, rows efficiency and
 efficiency_untrimmed). A stored code is written back with CODE_IN and CODE_LOAD
 and one TRIM_CLK rising edge, as the test procedure describes.
 
-The trim bank's step is 28.1 to 35.3 fF per side on its extracted layout
+The trim bank's step is 27.9 to 35.4 fF per side on its extracted layout
 (configuration efpa_trim_bank), and the two sides' steps and turn-on
 voltages match within the mismatch rows above.
 
@@ -238,7 +238,7 @@ the passives, and compares the model with the extracted core at code 0.
 
 The table is from the model bench of an earlier revision, before the
 switch, output stage, bank and balun changed. This revision's run gives
-1.88 points at tt (row model_agreement, in the tables above).
+2.27 points at tt (row model_agreement, in the tables above).
 
 =======  =================  ================  =====================  ================  =============
 Corner   Output power       Drain efficiency  Efficiency difference  Drain at turn-on  Drain peak
@@ -274,7 +274,7 @@ configuration.
 Cell            Size                  Its own rows, extracted (every corner)
 ==============  ====================  ====================================================================
 efpa_drv_out    2616 um2              Gate edge at most 40 ps: 39.9 ps at ss_hot; current density 0.60 of the kit's limit
-efpa_switch     85.4 x 494.5 um       lv drain peak at most 1.32 V: 1.06 V at ff_hot (1.11 V with VCAS at 1.85 V);
+efpa_switch     85.4 x 494.5 um       lv drain peak at most 1.32 V: 1.05 V at ff_hot (1.09 V with VCAS at 1.85 V);
                                       counted path 0.147 ohm a side; current density 0.95 of the kit's limit
 efpa_trim_bank  14008 um2             Trim step 20 to 45 fF: 27.9 to 35.4 fF; plates settle within 4.3 ns
 ==============  ====================  ====================================================================

@@ -58,14 +58,14 @@ code, so a good part ends the search at code 0 with both flags high. The
 turn-on voltage is smallest at code 0 at every corner (trim_sweep of the
 sign-off run, extracted core).
 
-============  ===========  ==========  ==============================  ==============================
+==========  ==============================  ==============================
 Corner      VDD_PA current, trimmed part    VDD_PA current, no RF clock
             at code 0 (pa)                  (idle bench)
 ==========  ==============================  ==============================
-tt          89.5 mA                         0.24 mA
-ss_cold     73.0 mA                         0.21 mA
-ss_hot      70.1 mA                         0.20 mA
-ff_hot      105.3 mA                        0.28 mA
+tt          89.3 mA                         0.24 mA
+ss_cold     72.9 mA                         0.21 mA
+ss_hot      70.0 mA                         0.20 mA
+ff_hot      105.2 mA                        0.28 mA
 ==========  ==============================  ==============================
 
 Reject a part whose VDD_PA current lies below half of the trimmed figure at

@@ -9,8 +9,8 @@ coupled-inductor balun. A 4-bit capacitor bank on each drain trims the
 zero-voltage-switching (ZVS) point. An on-macro detector samples the drain
 just before turn-on, and a successive-approximation search sets the code.
 
-The amplifier delivers 14.9 dBm at 36.7% drain efficiency at the typical
-corner from 127.9 mW in all, and at least 13.1 dBm at every corner, with the
+The amplifier delivers 14.9 dBm at 36.6% drain efficiency at the typical
+corner from 127.8 mW in all, and at least 13.1 dBm at every corner, with the
 driver's last stage, the switch pair and the trim bank simulated from their
 extracted layout and the counted resistance of their metal. The switch does
 not reach ZVS. Three recorded attempts (`doc/attempts`) found no tuning of
@@ -105,27 +105,27 @@ the schematic". The figures of the model bench are marked as the model's.
 
 | Figure | Value | Limit | Run, corner |
 |---|---|---|---|
-| Output power after trim | 14.94 dBm | at least 13 dBm | pa, tt |
-| Output power after trim, slowest corner | 13.09 dBm | at least 13 dBm (13.5 own margin row, missed) | pa, ss_hot (13.85 at ss_cold, 15.66 at ff_hot) |
-| Drain efficiency after trim, balun included | 36.7% at tt, 32.3% at ss_hot | at least 30% | pa, every corner |
+| Output power after trim | 14.92 dBm | at least 13 dBm | pa, tt |
+| Output power after trim, slowest corner | 13.08 dBm | at least 13 dBm (13.5 own margin row, missed) | pa, ss_hot (13.85 at ss_cold, 15.64 at ff_hot) |
+| Drain efficiency after trim, balun included | 36.6% at tt, 32.3% at ss_hot | at least 30% | pa, every corner |
 | Drain efficiency at code 8, before trim | 36.0% | printed | pa, tt |
 | Power-added efficiency, both supplies | 22.8% at tt, 19.0% at ss_hot | stretch, 25% | pa |
-| VDD_PA and VDD_DRV currents | 89.5 and 35.8 mA at tt, 70.1 and 31.0 mA at ss_hot, 105.3 and 41.5 mA at ff_hot | printed | pa |
-| Second harmonic at the load | -69.7 dBc at ss_hot | stretch, -30 dBc | pa |
-| Turn-on voltage magnitude | 98% at tt, up to 124% at ss_hot | at most 15% of VDD_PA | pa; out of reach |
-| Turn-on voltage, mismatch samples | 99.8 to 104.1% | at most 15% | pa, 8 samples at tt; out of reach |
+| VDD_PA and VDD_DRV currents | 89.3 and 35.8 mA at tt, 70.0 and 31.0 mA at ss_hot, 105.2 and 41.5 mA at ff_hot | printed | pa |
+| Second harmonic at the load | -69.4 dBc at ss_hot | stretch, -30 dBc | pa |
+| Turn-on voltage magnitude | 102% at tt, up to 123% at ss_hot | at most 15% of VDD_PA | pa; out of reach |
+| Turn-on voltage, mismatch samples | 100.4 to 104.8% | at most 15% | pa, 8 samples at tt; out of reach |
 | Cascode drain peak | 2.31 V | at most 3.5 V | pa, ff_hot |
-| sg13_lv drain peak | 1.07 V (1.11 V with VCAS at 1.85 V, switch bench) | at most 1.32 V | pa, ff_hot |
-| Drain and lv drain peaks through clock stop, restart and EN drop | 3.37 V (ss_cold), 1.29 V (ff_hot) | 3.5 V, 1.32 V (own rows) | modes, every corner |
-| Drain and lv drain peaks through power-up in three orders | 2.28 V, 0.96 V (ff_hot) | 3.5 V, 1.32 V (own rows) | ramp, every corner |
-| Total power, both supplies | 127.9 mW | at most 130 mW (127 own margin row, missed) | pa, tt |
-| Switch gate edge through the chain | 45.9 ps at ss_hot, 32.5 ps at tt | 40 ps (own row, missed at ss) | pa |
+| sg13_lv drain peak | 1.06 V (1.09 V with VCAS at 1.85 V, switch bench) | at most 1.32 V | pa, ff_hot |
+| Drain and lv drain peaks through clock stop, restart and EN drop, each after 25 ns of running | 3.42 V (ss_cold), 1.26 V (ff_hot) | 3.5 V, 1.32 V (own rows) | modes, every corner; running peaks within 3 mV of pa's |
+| Drain and lv drain peaks through power-up in three orders | 2.18 V, 0.75 V (ff_hot) | 3.5 V, 1.32 V (own rows) | ramp, every corner |
+| Total power, both supplies | 127.8 mW | at most 130 mW (127 own margin row, missed) | pa, tt |
+| Switch gate edge through the chain | 46.0 ps at ss_hot, 32.4 ps at tt | 40 ps (own row, missed at ss) | pa |
 | Searched code against the best code of the sweep | 0 codes | at most 1 | trim_sweep, every corner |
 | Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, every corner; out of reach |
-| Model drain efficiency against the extracted core | 1.88 points | at most 4 points at tt | model, tt |
+| Model drain efficiency against the extracted core | 2.27 points | at most 4 points at tt | model, tt |
 | VDD_PA current with no RF clock | 0.24 mA at tt, 0.28 mA at ff_hot | at most 1 mA (own row) | idle, every corner |
-| Sides' turn-on voltages at one code, difference | 0.79 to 8.76% of VDD_PA | at most 4% (own row, missed) | mismatch, 8 samples, gates from the driver |
-| Sides' trim steps, difference | 0.10 to 0.52% of a step | at most 5% | mismatch, 8 samples |
+| Sides' turn-on voltages at one code, difference | 1.30 to 8.71% of VDD_PA | at most 4% (own row, missed) | mismatch, 8 samples, gates from the driver |
+| Sides' trim steps, difference | 0.06 to 0.49% of a step | at most 5% | mismatch, 8 samples |
 | Input stage settling, phase margin | 8.75 ns (ss_hot), 78.2 deg (tt) | at most 20 ns, at least 60 deg | driver |
 | Switch counted path, current density | 0.147 ohm a side, 0.95 of the kit's limit | 0.15 ohm, 1 | efpa_switch, from the layout |
 | Output stage edge, alone | 39.9 ps | at most 40 ps | drv_out (efpa_drv_out), ss_hot |
@@ -240,7 +240,7 @@ schematic passives), solves the model at a duty of 0.5, and simulates the
 extracted core at code 0 for 13.4 ns. Its figures named `core_` are the
 extracted core's, the rest the model's.
 
-The table below is from the model bench of an earlier revision, before the switch, the output stage, the bank and the balun changed. On this revision's CI run the model agrees with the extracted core within 1.88 points at tt (row model_agreement), and its efficiency is 32.3 to 38.6% over the corners (row model_efficiency).
+The table below is from the model bench of an earlier revision, before the switch, the output stage, the bank and the balun changed. On this revision's CI run the model agrees with the extracted core within 2.27 points at tt (row model_agreement), and its efficiency is 32.7 to 38.9% over the corners (row model_efficiency).
 
 | Corner | Output power, model / core | Drain efficiency, model / core | Difference | Drain at turn-on, model / core |
 |---|---|---|---|---|
