@@ -70,8 +70,9 @@ VDD_PA is applied (row mid_peak_vcas_high of the switch alone, 1.09 V at ff_hot 
 1.85 V). VCAS carries no DC current, and its 39 pF of decoupling sits
 inside the switch cell, so a bias source of up to 200 ohm is enough.
 Through 200 ohm VCAS settles with a time constant of about 9 ns, and the
-lv drain's running swing settles with it after each start of the RF clock. A VTH error
-moves the decision point at the drain by about four times as much.
+lv drain's running swing settles with it after each start of the RF clock.
+A VTH error moves the decision point at the drain by about four times as
+much.
 
 Operating conditions
 --------------------

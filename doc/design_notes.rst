@@ -300,9 +300,10 @@ datasheet allows, the pa bench on the previous switch showed VCAS swinging
 through 5 ohm (pa and the model bench's core run, extracted core). **Cause.**
 Each cascode gate takes back the charge of its mid node at every edge, and
 the two sides' kicks add at 2f0. **Fix.** 19 pF of cap_cmim from VCAS to
-VSS inside the switch cell, since raised for the clock stop (below). A copy of the switch bench at ff_hot through
-200 ohm then gave 1.735 to 1.827 V against 1.547 to 1.905 V without it, and pa
-gives a 53 mV swing at tt and ss_hot.
+VSS inside the switch cell, since raised for the clock stop (below). A copy
+of the switch bench at ff_hot through 200 ohm then gave 1.735 to 1.827 V
+against 1.547 to 1.905 V without it, and pa gave a 53 mV swing at tt and
+ss_hot.
 
 The switch gate's edge through the real chain
 ---------------------------------------------
