@@ -398,8 +398,9 @@ lv drain at 1.340 V after a stop at a zero crossing and 1.339 V after a stop
 at a peak, against 1.32 V, with VCAS inside the switch at 2.10 V (mode
 bench, extracted core, 19 pF on VCAS). **Cause.** When the gates are
 released, the channel charge of the cascode that was on and the coupling of
-the last drain ring return to VCAS through its 200 ohm source, about 5 pC
-at ff_hot, and the mid nodes follow VCAS up while the drain is high. In
+the last drain ring return about 5 pC to VCAS at ff_hot, faster than its
+200 ohm source can take it away, and the mid nodes follow VCAS up while the
+drain is high. In
 copies of the mode deck with capacitance added on VCAS (ff_hot, not kept)
 the rise fell as 1/C, 0.29 V at 19 pF, 0.19 V at 29 pF and 0.14 V at 39 pF.
 **Fix.** The decoupling below the devices is three times as long, 39 pF on

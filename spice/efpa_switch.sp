@@ -18,8 +18,8 @@ xhn DRAIN_N VCAS mid_n VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=200
 * VCAS decoupling, 39 pF in all
 * The cascode gates take back the charge of both mid nodes at every edge. When the clock stops,
 * the channel charge of the cascode that was on and the last drain ring return about 5 pC to
-* VCAS through its 200 ohm source, and the mid nodes follow VCAS up. 39 pF holds that rise to
-* about 0.16 V at ff_hot, which keeps the lv drain near 1.26 V.
+* VCAS, far faster than its 200 ohm source can take it away, and the mid nodes follow VCAS up.
+* 39 pF holds that rise to about 0.16 V at ff_hot, which keeps the lv drain near 1.26 V.
 * over each cascode
 xcp VSS VCAS cap_cmim w=18.2u l=177.1u
 xcn VSS VCAS cap_cmim w=18.2u l=177.1u

@@ -342,16 +342,18 @@ with the extracted core, at four corners, in eight mismatch samples at tt.
 trim_sweep runs two parts of eight codes (60 ns each, 6 ns a code) and a
 search run (58 ns) side by side, about 1,000 s of CPU a corner. The model
 bench runs its stack (an 11 ns ramp), network and core (13.4 ns) side by
-side, about 90 s of CPU a corner. The mode bench runs 20.2 ns and the ramp
-bench three runs of 14, 14 and 12 ns, about 75 and 120 s of CPU a corner.
+side, about 90 s of CPU a corner. The mode bench runs 81 ns, 205 to 242 s
+of CPU a corner in this revision's CI run. The ramp bench runs three runs of
+14, 14 and 12 ns, about 120 s of CPU a corner (measured on an earlier
+revision).
 The idle bench runs 12 ns, driver 30 ns and an .ac sweep, mismatch 14 ns
 and four .ac points, the bank's settling bench 17 ns, and the analog
 configurations' other benches 6 to 10 ns. The flow takes about 70 s on two
 threads.
 
-The last `.ci/run` on a clean clone took 1,575 s (26 minutes) of wall time
-on 8 cores, within the 30 minutes that CI aims at; its `signoff run` of
-`signoff/efpa.toml` took 1,424 s. It ran on the design of this revision,
+The last `.ci/run` on a clean clone took 1,972 s (33 minutes) of wall time
+on 8 cores, over the 30 minutes that CI aims at; its `signoff run` of
+`signoff/efpa.toml` took 1,803 s. It ran on the design of this revision,
 before the documents and plots were brought up to date, which touches
 nothing that CI runs.
 
