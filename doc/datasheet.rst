@@ -269,13 +269,17 @@ Layout
 
 The drawn core is three cells, each drawn by a KLayout script from the
 kit's PCells. Each passes the kit's DRC and an LVS match in its own
-configuration.
+configuration. The switch ties the substrate in its spine and outside each
+drain bus: no part of either cascode lies more than 15.8 um from a tie,
+inside the 20 um of the kit's latch-up rule LU.b. That figure is from the
+layout script's floorplan; the kit's DRC deck tests LU.b on whole active
+shapes only and does not show a part of a shape beyond 20 um.
 
 ==============  ====================  ====================================================================
 Cell            Size                  Its own rows, extracted (every corner)
 ==============  ====================  ====================================================================
 efpa_drv_out    2616 um2              Gate edge at most 40 ps: 39.9 ps at ss_hot; current density 0.60 of the kit's limit
-efpa_switch     85.4 x 494.5 um       lv drain peak at most 1.32 V: 1.05 V at ff_hot (1.09 V with VCAS at 1.85 V);
+efpa_switch     93.4 x 494.5 um       lv drain peak at most 1.32 V: 1.05 V at ff_hot (1.09 V with VCAS at 1.85 V);
                                       counted path 0.147 ohm a side; current density 0.95 of the kit's limit
 efpa_trim_bank  14008 um2             Trim step 20 to 45 fF: 27.9 to 35.4 fF; plates settle within 4.3 ns
 ==============  ====================  ====================================================================

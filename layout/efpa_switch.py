@@ -23,6 +23,8 @@ post_width = 2.5
 gate_top = 5.0
 decap_gap = 4.0
 end_room = 4.0
+tie_gap = 2.0      # drain bus to the outer substrate tie: 2.3 fF more on each drain, extracted (6.6 fF at 1.2 um, 22 at 0.6)
+tie_width = 2.0
 
 # Name the kit layers
 ACTIV, GATPOLY, CONT, THICK_OXIDE = (1, 0), (5, 0), (6, 0), (44, 0)
@@ -115,7 +117,9 @@ bus_x0 = lv_x1 + 0.80
 hv_x0 = bus_x0 + mid_bus + 1.21
 hv_x1 = hv_x0 + hv_finger
 drain_x0 = hv_x1 + exit_gap
-edge_x = drain_x0 + drain_bus
+bus_edge_x = drain_x0 + drain_bus
+tie_x0 = bus_edge_x + tie_gap
+edge_x = tie_x0 + tie_width
 post_x0, post_x1 = lv_x1 + 0.05 - post_width, lv_x1 + 0.05
 gate_x0 = post_x0 - 0.5
 vcas_x0 = hv_x0 - 1.05
@@ -217,7 +221,7 @@ for index in range(1, hv_fingers, 2):
 stack(side, 4, 5, vcas_x0, hv_y0, hv_x0 - 0.23, hv_y1)
 
 # Stack the drain bus on Metal1 to Metal3
-stack(side, 1, 3, drain_x0, hv_y0, edge_x, hv_y1)
+stack(side, 1, 3, drain_x0, hv_y0, bus_edge_x, hv_y1)
 
 # Tie the substrate in the spine and raise VSS there to TopMetal1
 spine_tap = variant("ptap1", w="1u", l=f"{hv_span:.3f}u")
@@ -228,11 +232,19 @@ cuts(side, VIA[5], TOP_ENCLOSURE, hv_y0 + TOP_ENCLOSURE, gate_x0 - GATE_TOP_SPAC
      hv_y1 - TOP_ENCLOSURE, TOP_CUT, TOP_CUT, TOP_CUT)
 
 # Decouple VCAS with MIM over the cascode and the drain bus, the VCAS plate below on Metal5
-column_mim = (edge_x - 0.6 - mim_x0, cell_y1 - 0.6 - (decap_y1 + 0.6))
-rect(side, METAL[5], vcas_x0, decap_y1 - 0.6, edge_x, cell_y1)
+column_mim = (bus_edge_x - 0.6 - mim_x0, cell_y1 - 0.6 - (decap_y1 + 0.6))
+rect(side, METAL[5], vcas_x0, decap_y1 - 0.6, bus_edge_x, cell_y1)
 column_cap = variant("cmim", w=f"{column_mim[0]:.3f}u", l=f"{column_mim[1]:.3f}u")
 side.insert(pya.DCellInstArray(column_cap.cell_index(), pya.DTrans(pya.DVector(mim_x0, decap_y1 + 0.6))))
 column_plate = top_plate(column_cap, mim_x0, decap_y1 + 0.6)
+
+# Tie the substrate again outside the drain bus: the cascode's outer edge lies 21.2 um from the spine tie, over
+# the 20 um from every part of N+ Activ to a tie of the kit's latch-up rule LU.b. With this tie no part of the
+# cascode lies more than 15.8 um from a tie. It rises to TopMetal1 and joins the column MIM's top plate, VSS.
+outer_tap = variant("ptap1", w=f"{tie_width:.3f}u", l=f"{hv_span:.3f}u")
+side.insert(pya.DCellInstArray(outer_tap.cell_index(), pya.DTrans(pya.DVector(tie_x0, hv_y0))))
+stack(side, 1, 6, tie_x0, hv_y0, edge_x, hv_y1, inset=0.11)
+rect(side, METAL[6], column_plate.right - 1.0, hv_y0, edge_x, hv_y1)
 
 # Fill the decoupling row below the devices, their top plates joined to the spine
 x = 1.5
@@ -243,7 +255,7 @@ for width, height in decap_blocks:
     rect(side, METAL[5], x - 0.6, 0.0, x + width + 0.6, decap_y1)
     rect(side, METAL[6], plate.left, plate.bottom, plate.right, decap_y1 + 2.0)
     x += width + 3.0
-rect(side, METAL[5], 0.0, decap_y1 - 1.6, edge_x, decap_y1)
+rect(side, METAL[5], 0.0, decap_y1 - 1.6, bus_edge_x, decap_y1)
 rect(side, METAL[6], 0.0, decap_y1 + 0.4, gate_x0 - GATE_TOP_SPACE, hv_y0)
 rect(side, METAL[6], 0.0, decap_y1 + 0.4, column_plate.right, decap_y1 + 2.6)
 
@@ -256,7 +268,7 @@ top.insert(pya.DCellInstArray(axis_tap.cell_index(), pya.DTrans(pya.DVector(-0.5
 # Label the ports and the mid nets
 middle = (hv_y0 + hv_y1) / 2
 for sign, suffix in ((-1, "P"), (1, "N")):
-    label(METAL[3], f"DRAIN_{suffix}", sign * (drain_x0 + edge_x) / 2, middle)
+    label(METAL[3], f"DRAIN_{suffix}", sign * (drain_x0 + bus_edge_x) / 2, middle)
     label(METAL[6], f"GATE_{suffix}", sign * (gate_x0 + gate_top / 2), cell_y1 - 1.0)
     label(METAL[2], f"mid_{suffix.lower()}", sign * (bus_x0 + hv_x0 - 1.21) / 2, middle)
 label(METAL[6], "VSS", 0.0, middle)

@@ -199,11 +199,18 @@ its metal as well as its wiring capacitance.
 | Cell | Size | Rows of its own |
 |---|---|---|
 | efpa_drv_out | 2616 um2 | gate edge at most 40 ps, driven by copies of its driving stage; current density within the kit's limit |
-| efpa_switch | 85.4 x 494.5 um | lv drain peak at most 1.32 V, pulse-driven; counted path from each DRAIN pin to VSS at most 0.15 ohm; current density within the kit's limit |
+| efpa_switch | 93.4 x 494.5 um | lv drain peak at most 1.32 V, pulse-driven; counted path from each DRAIN pin to VSS at most 0.15 ohm; current density within the kit's limit |
 | efpa_trim_bank | 14008 um2 | trim step 20 to 45 fF; every plate within 2% in 5 ns of a code change |
 
 Each passes the kit's KLayout DRC and an LVS match and meets its own rows
-at every corner (figures in the results below). The planted layout fault
+at every corner (figures in the results below). The switch ties the
+substrate in its spine and again outside each drain bus, so no part of
+either cascode lies more than 15.8 um from a tie, inside the 20 um of the
+kit's latch-up rule LU.b (a figure of the layout script's floorplan). The
+kit's DRC deck that `signoff` runs tests LU.b on whole active shapes only,
+and passes a shape that comes within 20 um of a tie anywhere along it. A
+region check run once on this revision's three drawings, outside CI (N+
+active outside NWell less every pSD tie grown by 20 um), left no part. The planted layout fault
 (`tests/faults/switch_cascode_gate_open.patch`, the cascode gates' posts
 stopped one via short of the VCAS plate) is caught by LVS in
 `signoff/efpa_switch.toml`.
