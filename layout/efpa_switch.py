@@ -23,7 +23,7 @@ post_width = 2.5
 gate_top = 5.0
 decap_gap = 4.0
 end_room = 4.0
-tie_gap = 2.0      # drain bus to the outer substrate tie: 2.3 fF more on each drain, extracted (6.6 fF at 1.2 um, 22 at 0.6)
+tie_gap = 2.0      # drain bus to outer tie, which adds 2.3 fF to each drain here and 22 fF at 0.6 um
 tie_width = 2.0
 
 # Name the kit layers
