@@ -137,7 +137,7 @@ and the network, rerun by ``make attempt-1``, ``attempt-2`` or
 ==========================================  ========================================  ===========================================
 Row                                         This design                               Best figure of the attempts
 ==========================================  ========================================  ===========================================
-Turn-on voltage, at most 15% of VDD_PA      99 to 123% of VDD_PA (pa)                 7% at tt but 24% at ss_hot, at 10.8 dBm and
+Turn-on voltage, at most 15% of VDD_PA      99 to 124% of VDD_PA (pa)                 7% at tt but 24% at ss_hot, at 10.8 dBm and
                                                                                       14% (boosted cascode gate, attempt 3)
 Turn-on voltage, every mismatch sample      100 to 105% at tt (pa, 8 samples)         as above
 Decision changes exactly once over codes    0 changes at every corner (trim_sweep)    needs a code near ZVS, which no attempt
@@ -239,7 +239,7 @@ the passives, and compares the model with the extracted core at code 0.
 
 The table is from the model bench of an earlier revision, before the
 switch, output stage, bank and balun changed. This revision's run gives
-2.27 points at tt (row model_agreement, in the tables above).
+2.26 points at tt (row model_agreement, in the tables above).
 
 =======  =================  ================  =====================  ================  =============
 Corner   Output power       Drain efficiency  Efficiency difference  Drain at turn-on  Drain peak

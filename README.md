@@ -112,19 +112,19 @@ the schematic". The figures of the model bench are marked as the model's.
 | Power-added efficiency, both supplies | 22.8% at tt, 19.0% at ss_hot | stretch, 25% | pa |
 | VDD_PA and VDD_DRV currents | 89.3 and 35.8 mA at tt, 70.0 and 31.0 mA at ss_hot, 105.2 and 41.5 mA at ff_hot | printed | pa |
 | Second harmonic at the load | -69.4 dBc at ss_hot | stretch, -30 dBc | pa |
-| Turn-on voltage magnitude | 102% at tt, up to 123% at ss_hot | at most 15% of VDD_PA | pa; out of reach |
-| Turn-on voltage, mismatch samples | 100.4 to 104.8% | at most 15% | pa, 8 samples at tt; out of reach |
+| Turn-on voltage magnitude | 102% at tt, up to 124% at ss_hot | at most 15% of VDD_PA | pa; out of reach |
+| Turn-on voltage, mismatch samples | 100.5 to 105.0% | at most 15% | pa, 8 samples at tt; out of reach |
 | Cascode drain peak | 2.31 V | at most 3.5 V | pa, ff_hot |
 | sg13_lv drain peak | 1.06 V (1.09 V with VCAS at 1.85 V, switch bench) | at most 1.32 V | pa, ff_hot |
-| Drain and lv drain peaks through clock stop, restart and EN drop, each after 25 ns of running | 3.42 V (ss_cold), 1.26 V (ff_hot) | 3.5 V, 1.32 V (own rows) | modes, every corner; running peaks within 3 mV of pa's |
+| Drain and lv drain peaks through clock stop, restart and EN drop, each after 25 ns of running | 3.41 V (ss_cold), 1.26 V (ff_hot) | 3.5 V, 1.32 V (own rows) | modes, every corner; running peaks within 3 mV of pa's |
 | Drain and lv drain peaks through power-up in three orders | 2.18 V, 0.75 V (ff_hot) | 3.5 V, 1.32 V (own rows) | ramp, every corner |
 | Total power, both supplies | 127.8 mW | at most 130 mW (127 own margin row, missed) | pa, tt |
 | Switch gate edge through the chain | 46.0 ps at ss_hot, 32.4 ps at tt | 40 ps (own row, missed at ss) | pa |
 | Searched code against the best code of the sweep | 0 codes | at most 1 | trim_sweep, every corner |
 | Decision changes over the 16 codes | 0 | exactly 1 | trim_sweep, every corner; out of reach |
-| Model drain efficiency against the extracted core | 2.27 points | at most 4 points at tt | model, tt |
+| Model drain efficiency against the extracted core | 2.26 points | at most 4 points at tt | model, tt |
 | VDD_PA current with no RF clock | 0.24 mA at tt, 0.28 mA at ff_hot | at most 1 mA (own row) | idle, every corner |
-| Sides' turn-on voltages at one code, difference | 1.30 to 8.71% of VDD_PA | at most 4% (own row, missed) | mismatch, 8 samples, gates from the driver |
+| Sides' turn-on voltages at one code, difference | 1.30 to 8.73% of VDD_PA | at most 4% (own row, missed) | mismatch, 8 samples, gates from the driver |
 | Sides' trim steps, difference | 0.06 to 0.49% of a step | at most 5% | mismatch, 8 samples |
 | Input stage settling, phase margin | 8.75 ns (ss_hot), 78.2 deg (tt) | at most 20 ns, at least 60 deg | driver |
 | Switch counted path, current density | 0.147 ohm a side, 0.95 of the kit's limit | 0.15 ohm, 1 | efpa_switch, from the layout |
@@ -247,7 +247,7 @@ schematic passives), solves the model at a duty of 0.5, and simulates the
 extracted core at code 0 for 13.4 ns. Its figures named `core_` are the
 extracted core's, the rest the model's.
 
-The table below is from the model bench of an earlier revision, before the switch, the output stage, the bank and the balun changed. On this revision's CI run the model agrees with the extracted core within 2.27 points at tt (row model_agreement), and its efficiency is 32.7 to 38.9% over the corners (row model_efficiency).
+The table below is from the model bench of an earlier revision, before the switch, the output stage, the bank and the balun changed. On this revision's CI run the model agrees with the extracted core within 2.26 points at tt (row model_agreement), and its efficiency is 32.7 to 38.9% over the corners (row model_efficiency).
 
 | Corner | Output power, model / core | Drain efficiency, model / core | Difference | Drain at turn-on, model / core |
 |---|---|---|---|---|
@@ -349,7 +349,7 @@ with the extracted core, at four corners, in eight mismatch samples at tt.
 trim_sweep runs two parts of eight codes (60 ns each, 6 ns a code) and a
 search run (58 ns) side by side, about 1,000 s of CPU a corner. The model
 bench runs its stack (an 11 ns ramp), network and core (13.4 ns) side by
-side, about 90 s of CPU a corner. The mode bench runs 81 ns, 205 to 242 s
+side, about 90 s of CPU a corner. The mode bench runs 81 ns, 240 to 283 s
 of CPU a corner in this revision's CI run. The ramp bench runs three runs of
 14, 14 and 12 ns, about 120 s of CPU a corner (measured on an earlier
 revision).
@@ -358,9 +358,9 @@ and four .ac points, the bank's settling bench 17 ns, and the analog
 configurations' other benches 6 to 10 ns. The flow takes about 70 s on two
 threads.
 
-The last `.ci/run` on a clean clone took 1,972 s (33 minutes) of wall time
+The last `.ci/run` on a clean clone took 2,443 s (41 minutes) of wall time
 on 8 cores, over the 30 minutes that CI aims at; its `signoff run` of
-`signoff/efpa.toml` took 1,803 s. It ran on the design of this revision,
+`signoff/efpa.toml` took 2,225 s. It ran on the design of this revision,
 before the documents and plots were brought up to date, which touches
 nothing that CI runs.
 
