@@ -210,10 +210,10 @@ kit's latch-up rule LU.b (a figure of the layout script's floorplan). The
 kit's DRC deck that `signoff` runs tests LU.b on whole active shapes only,
 and passes a shape that comes within 20 um of a tie anywhere along it. A
 region check run once on this revision's three drawings, outside CI (N+
-active outside NWell less every pSD tie grown by 20 um), left no part. The planted layout fault
-(`tests/faults/switch_cascode_gate_open.patch`, the cascode gates' posts
-stopped one via short of the VCAS plate) is caught by LVS in
-`signoff/efpa_switch.toml`.
+active outside NWell less every pSD tie grown by 20 um), left no part. The
+planted layout fault (`tests/faults/switch_cascode_gate_open.patch`, the
+cascode gates' posts stopped one via short of the VCAS plate) is caught by
+LVS in `signoff/efpa_switch.toml`.
 
 ![efpa_switch](doc/layout_efpa_switch.png)
 ![efpa_drv_out](doc/layout_efpa_drv_out.png)
